@@ -1,0 +1,77 @@
+.subckt gruvane_clock clk trk trk_b hld strobe clk_enc pbias nbias vdd vss
+
+* input buffer
+xmi1p clk_b clk vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmi1n clk_b clk vss vss sg13_lv_nmos w=2u l=0.13u
+xmi2p clk_buf clk_b vdd vdd sg13_lv_pmos w=8u l=0.13u
+xmi2n clk_buf clk_b vss vss sg13_lv_nmos w=4u l=0.13u
+
+* non-overlapping track and hold phases
+* each nor waits for the other phase to fall, so the follower pull-down never fights the input switch
+xmt1 trk_n1 clk_buf vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmt2 trk_pre hld trk_n1 vdd sg13_lv_pmos w=4u l=0.13u
+xmt3 trk_pre clk_buf vss vss sg13_lv_nmos w=1u l=0.13u
+xmt4 trk_pre hld vss vss sg13_lv_nmos w=1u l=0.13u
+xmh1 hld_n1 clk_b vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmh2 hld_pre trk hld_n1 vdd sg13_lv_pmos w=4u l=0.13u
+xmh3 hld_pre clk_b vss vss sg13_lv_nmos w=1u l=0.13u
+xmh4 hld_pre trk vss vss sg13_lv_nmos w=1u l=0.13u
+
+* track drivers
+* trk_b takes one weak stage against two for trk, so both edges land within 10 ps
+xmt5p trk_x trk_pre vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmt5n trk_x trk_pre vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmt6p trk trk_x vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+xmt6n trk trk_x vss vss sg13_lv_nmos w=6u l=0.13u
+xmt7p trk_b trk_pre vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmt7n trk_b trk_pre vss vss sg13_lv_nmos w=1.5u l=0.13u
+
+* hold driver
+xmh5p hld_x hld_pre vdd vdd sg13_lv_pmos w=3u l=0.13u
+xmh5n hld_x hld_pre vss vss sg13_lv_nmos w=1.5u l=0.13u
+xmh6p hld hld_x vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+xmh6n hld hld_x vss vss sg13_lv_nmos w=6u l=0.13u
+
+* strobe delay ramp
+* the ramp is precharged to vdd while clk is low and discharged by a sink from nbias after the
+* rising edge; the current falls at slow_cold, and the drop to the detector threshold shrinks with
+* vdd - vtn, which holds the delay within the window over corners
+xmrp ramp clk_buf vdd vdd sg13_lv_pmos w=2u l=0.13u
+xmrs ramp clk_buf sink vss sg13_lv_nmos w=2u l=0.13u
+* 20/0.5: about 20 uA at typical
+xmrc sink nbias vss vss sg13_lv_nmos w=20u l=0.5u ng=2
+* 2/1.1: about 35 fF of gate, inverted over the whole ramp
+xmrcap vss ramp vss vss sg13_lv_nmos w=2u l=1.1u
+
+* threshold detector
+* ratioed so that det trips a little above vtn; the feedback pmos snaps det high and must stay
+* weaker than the detector nmos, or det cannot be pulled low again at slow_cold
+xmdp det vss vdd vdd sg13_lv_pmos w=0.3u l=0.3u
+xmdf det st1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmdn det ramp vss vss sg13_lv_nmos w=2u l=0.13u
+
+* strobe tree for 31 comparators
+xms1p st1 det vdd vdd sg13_lv_pmos w=0.4u l=0.13u
+xms1n st1 det vss vss sg13_lv_nmos w=1.5u l=0.13u
+xms2p st2 st1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xms2n st2 st1 vss vss sg13_lv_nmos w=2u l=0.13u
+xms3p st3 st2 vdd vdd sg13_lv_pmos w=16u l=0.13u ng=2
+xms3n st3 st2 vss vss sg13_lv_nmos w=8u l=0.13u
+xms4p strobe st3 vdd vdd sg13_lv_pmos w=48u l=0.13u ng=8
+xms4n strobe st3 vss vss sg13_lv_nmos w=24u l=0.13u ng=4
+
+* encoder clock
+xme1p enc_x clk_buf vdd vdd sg13_lv_pmos w=2u l=0.13u
+xme1n enc_x clk_buf vss vss sg13_lv_nmos w=1u l=0.13u
+xme2p clk_enc enc_x vdd vdd sg13_lv_pmos w=8u l=0.13u
+xme2n clk_enc enc_x vss vss sg13_lv_nmos w=4u l=0.13u
+
+* wire loads
+* strobe runs along the 31 comparators, the phases to the track-and-hold
+xwstrobe strobe vss cparasitic c=80f
+xwtrk trk vss cparasitic c=15f
+xwtrkb trk_b vss cparasitic c=15f
+xwhld hld vss cparasitic c=15f
+xwenc clk_enc vss cparasitic c=20f
+
+.ends gruvane_clock

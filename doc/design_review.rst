@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and arithmetic with single-device kit
+figures. A second reading of the plan followed later, again without simulation. Each fault that held is
+listed below with its fix and the test or run that covers it. "Open" means the covering run exists but the
+figure is not met yet, and the row stands in the pending list.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Array input capacitance about twice the limit with 16/0.5 um pairs, because the gate-drain overlap is
+       Miller-multiplied by every unsaturated preamplifier at mid-scale and the gates above their tap keep
+       depletion capacitance
+     - high
+     - 6/0.5 um pairs at the same current density, R0 near 23 kohm, capacitance budgeted gate by gate
+     - ``cin`` bench at all three corners on the schematic array
+   * - 2
+     - Preamplifier gm/Id near 14 rather than 22, so the gain is about 2.1 and the comparator's share of
+       the offset grows
+     - medium
+     - gain budgeted at 2.1, comparator input pair of at least 4 um2, tails and sinks sized for their
+       inversion level
+     - ``linearity`` bench over ten seeds, which prints the preamplifier gain
+   * - 3
+     - A T/H sink switched at its gate draws more charge from nbias than the bias supplies, so nbias sags
+       and the follower starves
+     - high
+     - sink gate held on a filtered nbias, current interrupted by a series switch in its source
+     - ``convert`` bench prints the nbias ripple (``nbias_ripple_mv``)
+   * - 4
+     - A failed operating point silently becomes a transient one, so the bias starts from zero and the
+       latches start metastable
+     - medium
+     - start-up leg active at DC, latches given a defined start, and every transient bench fails on the
+       fallback and on a bias reference that moved more than 2% from its DC value at the first time point
+     - ``convert`` and ``linearity`` post scripts (log check), ``bias_start_error_pct`` row, ``startup``
+   * - 5
+     - A code-error reference taken at the clock edge ignores the sampling delay and the hold step, so a
+       working converter shows 2-code errors
+     - medium
+     - the bench measures held gain, offset and sampling delay and quantizes the input at the edge plus
+       that delay with the ladder set from the held span
+     - measurement test with a 0.5 ns delayed record; ``function`` rows
+   * - 6
+     - A plain inverter chain cannot place the strobe after the hold settles at fast_hot and before 2 ns
+       at slow_cold
+     - medium
+     - strobe delay current-starved from the constant-gm bias, 1.0 to 1.5 ns at every corner
+     - ``convert`` prints ``strobe_delay_ns`` and the latest latch time at each corner
+   * - 7
+     - If the sink stops before the follower gate is pulled down, the held node lifts by 20 to 35 mV
+     - medium
+     - the pull-down comes first and the sink switch opens after it, inside the T/H
+     - held span and offset printed by ``linearity`` and ``convert``
+   * - 8
+     - Small interface sinks make the outermost transitions the worst in the mismatch rows
+     - medium
+     - sinks of about 25 um2 at gm/Id near 12
+     - ``dnl_peak`` and ``inl_peak`` over ten seeds, outermost transitions printed
+   * - 9
+     - The three corners reuse ten seeds, so the mismatch bound is 3.8 sigma, not 3.3
+     - medium
+     - budget held to 3.8 sigma plus 0.15 LSB systematic
+     - ``inl_peak`` row
+   * - 10
+     - CI time has no room for a fault aimed at a sampled row
+     - medium
+     - faults aimed at short rows, convert under 15 minutes a corner
+     - run time of each bench recorded in the results table
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 11
+     - No clocked bench sees the extracted array, so wiring capacitance that doubles the preamplifier
+       output time constant (0.7 to 1.4 ns) adds about 1 LSB of lag at the strobe, and SFDR and function
+       still pass on the schematic array
+     - high
+     - once the array is drawn, ``convert`` runs with its extracted netlist at all three corners and the
+       ``sfdr`` and ``function`` figures come from those runs
+     - not built yet: the layout is open in the pending list under ``layout``, with this rule
+   * - 12
+     - The 32-point sine record reaches only 16 of the 32 codes, so two swapped comparator outputs change
+       no row
+     - high
+     - ``convert`` follows the sine record with a staircase through all 32 code centres, one per cycle;
+       the project's row ``function_codes`` fails at typical unless every one is exact
+     - ``convert`` (``centre_code_misses``); measurement test with two swapped codes
+   * - 13
+     - A start-up figure taken against the bias's own final value passes when the bias never leaves its
+       leakage state
+     - high
+     - ``startup`` takes the final value from the full-supply DC operating point in the conducting state
+       and fails unless both ramps end within 2% of it
+     - ``startup`` bench, ``bias_startup`` row
