@@ -20,13 +20,14 @@ rrb vrb_src vrb 5
 xladder vrt vrb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + tap16 gruvane_ladder
 
-* array, driven differentially
+* array, driven differentially; equalisers open, as in hold, where the outputs carry gain and the
+* gate-drain capacitance its full miller factor
 vxp xp 0 dc 0.36 ac 0.5
 vxn xn 0 dc 0.36 ac 0.5 180
 xarray xp xn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + op1 op2 op3 op4 op5 op6 op7 op8 op9 op10 op11 op12 op13 op14 op15 op16 op17 op18 op19 op20 op21 op22
 + op23 op24 op25 op26 op27 op28 op29 op30 op31 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13
-+ on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 pbias
++ on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 vss pbias
 + nbias vdd vss gruvane_array
 
 * comparators in reset, as before a strobe

@@ -13,7 +13,7 @@ from gruvane_measure import MeasureError  # noqa: E402
 from gruvane_measure.convert import code_check, convert_figures, read_codes, rising_edges  # noqa: E402
 from gruvane_measure.wrdata import check_log, read_table  # noqa: E402
 
-SETTLE, RECORD, STAIR, LATENCY, CYCLES = 8, 32, 32, 2, 3
+SETTLE, RECORD, LATENCY, CYCLES = 8, 32, 2, 3
 CODES = 32
 ENCODER = ROOT / "build/rtl/gruvane_encoder_cosim.vvp"
 NGSPICE_FAULT = re.compile(r"(?m)^(Error\b.*|.*can not be reused.*|.*mismatched XSPICE.*|\w+\s*=\s*failed.*|.*Transient op.*)$")
@@ -86,7 +86,10 @@ def main():
     link = folder / "encoder.vvp"
     link.unlink(missing_ok=True)
     link.symlink_to(ENCODER)
-    params = [("vrt", top), ("vrb", bottom), ("thdelay", delay), ("thgain", gain), ("thoffset", offset), ("lsbheld", lsb)]
+    # the staircase through all code centres runs at typical, where function is first proved
+    stair = CODES if os.environ["SIGNOFF_CORNER"] == "typical" else 0
+    params = [("vrt", top), ("vrb", bottom), ("thdelay", delay), ("thgain", gain), ("thoffset", offset), ("lsbheld", lsb),
+              ("nstair", stair)]
     run = simulate(folder, "run", "convert.sp", params)
 
     table = read_table(folder / "convert.txt")
@@ -94,7 +97,7 @@ def main():
     bits = [table[f"v(code{bit})"] for bit in range(5)]
     edges = rising_edges(times, table["v(clk)"], vdd / 2)
     period = float(np.median(np.diff(edges)))
-    if edges.size < SETTLE + RECORD + STAIR + LATENCY + 1:
+    if edges.size < SETTLE + RECORD + stair + LATENCY + 1:
         raise MeasureError(f"{edges.size} clock edges, too few for the record and the staircase")
 
     def vin_at(instants):
@@ -103,14 +106,16 @@ def main():
     sine = convert_figures(times, bits, vin_at, edges, delay, gain, offset, lsb, CYCLES,
                            settle_cycles=SETTLE, record=RECORD, latency=LATENCY)
 
-    # staircase through every code centre, one per cycle, after the sine record
-    first = SETTLE + RECORD
-    stair = read_codes(times, bits, edges[first:first + STAIR] + (LATENCY + 0.5) * period)
-    centres = code_check(stair, np.arange(CODES))
-
     print("record codes:", " ".join(str(code) for code in sine["codes"]))
     print("ideal codes: ", " ".join(str(code) for code in sine["reference_codes"]))
-    print("staircase codes:", " ".join(str(code) for code in stair))
+    worst = sine["code_error_lsb"]
+    if stair:
+        first = SETTLE + RECORD
+        centres = read_codes(times, bits, edges[first:first + stair] + (LATENCY + 0.5) * period)
+        check = code_check(centres, np.arange(CODES))
+        worst = max(worst, check["code_error_lsb"])
+        print("staircase codes:", " ".join(str(code) for code in centres))
+        print(f"centre_code_misses = {check['mismatches']}")
     for name in ("th_gain", "th_offset_mv", "th_cm_v", "th_span_v", "th_delay_ps"):
         print(f"{name} = {logged(hold, name):.6g}")
     print(f"ladder_top_v = {top:.6f}")
@@ -118,9 +123,8 @@ def main():
     print(f"sfdr_dbc = {sine['sfdr_dbc']:.3f}")
     print(f"sfdr_ideal_dbc = {sine['reference_sfdr_dbc']:.3f}")
     print(f"sndr_db = {sine['sndr_db']:.3f}")
-    print(f"code_error_lsb = {max(sine['code_error_lsb'], centres['code_error_lsb'])}")
+    print(f"code_error_lsb = {worst}")
     print(f"record_code_errors = {sine['mismatches']}")
-    print(f"centre_code_misses = {centres['mismatches']}")
     print(f"power_mw = {logged(run, 'power_mw'):.4f}")
     print(f"nbias_ripple_mv = {logged(run, 'nbias_ripple_mv'):.4f}")
     print(f"strobe_delay_ns = {logged(run, 'strobe_delay_ns'):.4f}")

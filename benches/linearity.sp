@@ -45,11 +45,12 @@ rrb vrb_src vrb 5
 xladder vrt vrb tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15
 + tap16 gruvane_ladder
 
-* the sweep is dc, so the comparator gates on the array outputs are left off
+* the sweep is dc, so the comparator gates on the array outputs are left off, and the
+* output equalisers stay open
 xarray xp xn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 tap16
 + op1 op2 op3 op4 op5 op6 op7 op8 op9 op10 op11 op12 op13 op14 op15 op16 op17 op18 op19 op20 op21 op22
 + op23 op24 op25 op26 op27 op28 op29 op30 op31 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11 on12 on13
-+ on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 pbias
++ on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30 on31 vss pbias
 + nbias vdd vss gruvane_array
 
 * comparator offsets
@@ -289,8 +290,12 @@ set wr_vecnames
 op
 let cm_out = (v(op16) + v(on16))/2
 alter vcmc dc = cm_out
+let vref_op = v(xbias.xcore.source)
+set vref_op = "$&vref_op"
 
 tran 250p 134n
+let bias_start_error_pct = 100*abs(v(xbias.xcore.source)[0]/$vref_op - 1)
+echo "bias_start_error_pct = $&bias_start_error_pct"
 meas tran xp1 find v(xp) at=7.25n
 meas tran xn1 find v(xn) at=7.25n
 meas tran xp2 find v(xp) at=11.25n

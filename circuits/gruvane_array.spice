@@ -5,7 +5,7 @@
 + tap14 tap15 tap16 op1 op2 op3 op4 op5 op6 op7 op8 op9 op10 op11 op12 op13 op14 op15 op16 op17 op18
 + op19 op20 op21 op22 op23 op24 op25 op26 op27 op28 op29 op30 op31 on1 on2 on3 on4 on5 on6 on7 on8 on9
 + on10 on11 on12 on13 on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29
-+ on30 on31 pbias nbias vdd vss
++ on30 on31 trk pbias nbias vdd vss
 
 * preamplifiers, k against taps k and 17-k
 xpre1 xp xn tap1 tap16 op1 on1 pbias vdd vss gruvane_preamp
@@ -28,6 +28,28 @@ xpre16 xp xn tap16 tap1 op31 on31 pbias vdd vss gruvane_preamp
 * interface amplifiers at both edges
 xedgetop xp xn tap16 tap1 tap15 tap2 optop ontop pbias nbias vdd vss gruvane_interface
 xedgebot xp xn tap1 tap16 tap2 tap15 opbot onbot pbias nbias vdd vss gruvane_interface
+
+* output equalisers, closed while the track-and-hold tracks
+* each preamplifier starts its hold from a balanced output, so a saturated previous sample leaves
+* no memory at the strobe; 4/0.13 is about 1 kohm against the 23 kohm loads
+xeq1 op1 trk on1 vss sg13_lv_nmos w=4u l=0.13u
+xeq3 op3 trk on3 vss sg13_lv_nmos w=4u l=0.13u
+xeq5 op5 trk on5 vss sg13_lv_nmos w=4u l=0.13u
+xeq7 op7 trk on7 vss sg13_lv_nmos w=4u l=0.13u
+xeq9 op9 trk on9 vss sg13_lv_nmos w=4u l=0.13u
+xeq11 op11 trk on11 vss sg13_lv_nmos w=4u l=0.13u
+xeq13 op13 trk on13 vss sg13_lv_nmos w=4u l=0.13u
+xeq15 op15 trk on15 vss sg13_lv_nmos w=4u l=0.13u
+xeq17 op17 trk on17 vss sg13_lv_nmos w=4u l=0.13u
+xeq19 op19 trk on19 vss sg13_lv_nmos w=4u l=0.13u
+xeq21 op21 trk on21 vss sg13_lv_nmos w=4u l=0.13u
+xeq23 op23 trk on23 vss sg13_lv_nmos w=4u l=0.13u
+xeq25 op25 trk on25 vss sg13_lv_nmos w=4u l=0.13u
+xeq27 op27 trk on27 vss sg13_lv_nmos w=4u l=0.13u
+xeq29 op29 trk on29 vss sg13_lv_nmos w=4u l=0.13u
+xeq31 op31 trk on31 vss sg13_lv_nmos w=4u l=0.13u
+xeqtop optop trk ontop vss sg13_lv_nmos w=4u l=0.13u
+xeqbot opbot trk onbot vss sg13_lv_nmos w=4u l=0.13u
 
 * averaging and interpolation
 * 1/67: 17.3 kohm, so that the 34.6 kohm between neighbours is 1.5 R0
