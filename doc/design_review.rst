@@ -61,8 +61,10 @@ First review
    * - 7
      - If the sink stops before the follower gate is pulled down, the held node lifts by 20 to 35 mV
      - medium
-     - the pull-down comes first and the sink switch opens after it, inside the T/H
-     - held span and offset printed by ``linearity`` and ``convert``
+     - first built as planned, then reversed after simulation (row 15): the sink switch opens with
+       ``trk`` and the follower stops itself, which lifts both sides alike
+     - ``th_hold`` bench (held gain, compression, pedestal); held span and offset printed by
+       ``linearity`` and ``convert``
    * - 8
      - Small interface sinks make the outermost transitions the worst in the mismatch rows
      - medium
@@ -113,3 +115,35 @@ Second review
      - ``startup`` takes the final value from the full-supply DC operating point in the conducting state
        and fails unless both ramps end within 2% of it
      - ``startup`` bench, ``bias_startup`` row
+
+Found in simulation
+-------------------
+
+Two faults of the plan showed up only in the first whole-converter runs. Both change a block, so
+they are kept here with the review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 14
+     - The preamplifier output time constant is 1.07 ns at typical with the comparator attached, not
+       0.7 ns, and the strobe comes 0.7 ns into the hold; a preamplifier saturated by the previous
+       sample is still near its rail at the strobe, so the converter remembers the previous sample
+       (code errors of 5 LSB at typical)
+     - high
+     - NMOS equalisers across every preamplifier and interface amplifier output pair, closed while
+       ``trk`` is high, so each hold starts from balanced outputs
+     - ``convert`` at all three corners (``code_error_lsb``, ``centre_code_misses``)
+   * - 15
+     - With the pull-down ahead of the sink switch, the sink drains the hold node after the follower
+       cuts off, by a current that depends on the output level; the held gain falls to 0.78 and the
+       held transfer compresses by up to 4%, so 16 of the 32 code centres convert wrongly at typical
+     - high
+     - the sink switches open with ``trk``, before the pull-down
+     - ``th_hold`` bench at all three corners; ``function_codes`` row

@@ -7,31 +7,49 @@ were sized, each with its cause and its fix or its present state.
 Hold pedestal and held gain
 ---------------------------
 
-The held output of the track-and-hold sits 0.09 to 0.13 V below its track-mode level, and its
-held differential gain is lower than the follower's 0.85 in track.
+In the first cut the sink switch followed ``hld`` through an inverter, so the follower gate was
+pulled down before the sink stopped, as the plan asked. The held output then sat 0.09 to 0.13 V
+below its track level, the held gain was 0.71 to 0.81 against 0.85 in track, and the held transfer
+compressed by 3 to 5% at full scale. The sink kept drawing current from the hold node after the
+follower had cut off, and that current depends on the output level through the sink's drain
+voltage, which sits at the edge of saturation.
 
-==========  ==============  =============  ==================  ==================
-Corner      Track CM (V)    Held CM (V)    Held gain, +-fs/2   Held gain, +-fs/4
-==========  ==============  =============  ==================  ==================
-typical     0.357           0.248          0.746               0.802
-slow_cold   0.307           0.214          0.813               0.803
-fast_hot    0.413           0.286          0.707               0.746
-==========  ==============  =============  ==================  ==================
+The sink switches now take ``trk``, so they open when tracking ends and before ``hld`` pulls the
+follower gates down. The follower carries the last of its current into the hold node and stops
+itself, which lifts both sides by nearly the same amount. The ``th_hold`` testbench (the
+converter's clock phases, 300 fF on each hold node, schematic) gave, with the first-cut T/H and
+then with the present one:
 
-Two charges cause it. When the follower gate is pulled from the input level to vss, its
-gate-source capacitance couples a step that depends on the input into the hold node, which lowers
-the gain. After the sink switch opens, the sink keeps drawing current from the hold node until its
-own source node has charged by about 0.1 V, which lowers the common mode. The gain at full scale
-is below the gain at half scale at typical and fast_hot, so the held transfer compresses by 5 to
-7%, which the convert testbench will see as third-order distortion.
+==========  ===========  ===========  ==============  ==============  ===========  ===========
+Corner      Held gain    Held gain    Compression     Compression     Pedestal     Pedestal
+            first cut    present      first cut       present         first cut    present
+==========  ===========  ===========  ==============  ==============  ===========  ===========
+typical     0.784        0.857        2.5%            0.3%            99 mV        23 mV
+slow_cold   0.789        0.866        0.7%            -2.1%           77 mV        6 mV
+fast_hot    0.775        0.858        4.2%            1.7%            131 mV       47 mV
+==========  ===========  ===========  ==============  ==============  ===========  ===========
 
-Opening the sink switch up to 100 ps before the pull-down was tried and recovers only a third of
-the pedestal (-77 mV, held gain 0.79 at typical). A stronger pull-down or an earlier opening of the
-input switch changes it by less than 10 mV. The linearity and convert testbenches measure the held
-span and common mode and set the ladder from them, so the pedestal does not enter the transition
-levels. The lower gain makes the LSB at the array input 17.5 to 20 mV instead of 21 mV, which raises
-every offset in LSB by up to 20%. A smaller follower or a larger hold capacitor reduces the gain
-loss at the cost of track bandwidth.
+Compression is the held gain at half scale over the held gain at full scale, less one.
+
+In the convert testbench at typical the staircase through all 32 code centres went from 16 wrong
+codes to none, and the sine record from a worst code error of 5 to 1, with the equalisers of the
+next section in place as well. The linearity testbench drives the T/H with bench phases whose track
+and hold edges coincide, so it shows a lower held gain (0.77 at typical) than the converter (0.84).
+Both set their ladder from their own held span.
+
+Array output memory
+-------------------
+
+The first convert run at typical gave code errors of up to 5 LSB, and its codes matched the input
+of about 2 ns before each sampling edge better than the input at the edge. The driving-point
+impedance of a preamplifier output with its comparator attached is 16.4 kohm with a 3 dB frequency
+of 149 MHz (a time constant of 1.07 ns) at typical, where the plan assumed 0.7 ns. The strobe comes
+only 0.7 ns after the hold starts, and a preamplifier saturated by the previous sample has not left
+its rail by then. Every preamplifier output pair and both interface amplifier outputs now have an
+NMOS equaliser (4/0.13 um, about 1 kohm against the 23 kohm loads) that is closed while ``trk`` is
+high. Each hold starts from balanced outputs, so the settling at the strobe scales the outputs
+alike and leaves the zero crossings in place. The equalisers are open during the linearity sweep
+and in the cin testbench, which is the larger of the two capacitances.
 
 Interface sink current
 ----------------------

@@ -25,7 +25,48 @@ clk --> gruvane_clock -------+-------- strobe                                   
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is drawn yet), from one `signoff run
+signoff/gruvane.toml` of commit 8bc3c10 on 2026-12-19. Mismatch rows take the worst of ten
+fixed seeds at each corner. Rows marked open stand in `signoff/pending`.
+
+| Row | Limit | typical | slow_cold | fast_hot | State |
+|---|---|---|---|---|---|
+| dnl_peak (10 seeds) | <= 0.7 LSB | 0.48 | 0.44 | 0.64 | met |
+| inl_peak (10 seeds) | <= 0.6 LSB | 0.41 | 0.40 | 0.53 | met |
+| inl_edge (no mismatch) | <= 0.3 LSB | 0.011 | 0.016 | 0.003 | met |
+| sfdr, 23.44 MHz | >= 30 dBc | 36.6 | 35.8 | 25.5 | open |
+| function_typical | <= 1 LSB | 1 | | | met |
+| function | <= 1 LSB | 1 | 3 | 2 | open |
+| cin, per side | <= 350 fF | 322 | 297 | 348 | met |
+| power | <= 12 mW | 2.63 | | | met |
+| bias_loop | <= -3 dB | -8.0 | -7.7 | -8.2 | met |
+| bias_startup | <= 2 us | 0.17 | 0.23 | 0.10 | met |
+| function_codes (project) | 0 codes | 0 | | | met |
+
+The converter's own figures, from the same run:
+
+| Figure | typical | slow_cold | fast_hot |
+|---|---|---|---|
+| SFDR of an ideal quantizer on the same samples (dBc) | 39.2 | 36.9 | 39.2 |
+| SNDR (dB) | 32.7 | 30.2 | 24.7 |
+| wrong codes in the 32-sample record | 3 | 23 | 26 |
+| T/H held gain, common mode (V) | 0.845, 0.364 | 0.904, 0.301 | 0.750, 0.435 |
+| T/H sampling delay after the clock edge (ps) | 226 | 638 | 220 |
+| strobe delay after the clock edge (ns) | 1.13 | 1.47 | 0.95 |
+| latest comparator latch after the clock edge (ns) | 1.87 | after 2.0 | 1.46 |
+| nbias ripple (mV peak-to-peak) | 5.7 | 4.8 | 6.7 |
+| outermost transitions, no mismatch (LSB) | -14.989, 14.989 | -14.984, 14.984 | -15.003, 15.003 |
+| preamplifier gain at mid-scale | 1.95 | 1.81 | 2.01 |
+
+Run times in that run, each simulation on one core with eight in parallel: convert 705 s at
+typical (with the staircase), 374 s at slow_cold and 424 s at fast_hot; linearity 190 to 250 s a
+run (33 runs); cin 5 s, bias_loop under 1 s, startup 2 s. The whole run took 27 minutes on
+8 cores.
+
+The misses at slow_cold and fast_hot come from timing. At slow_cold the comparators latch after the
+T/H starts tracking again. At fast_hot the strobe comes 0.95 ns after the clock, before the
+preamplifier outputs have settled from their balanced start. The comparator offset is about
+3.5 to 4 mV sigma against the 2 mV of the plan, which the mismatch rows still absorb.
 
 ## Commands
 
