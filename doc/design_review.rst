@@ -44,7 +44,8 @@ First review
      - medium
      - start-up leg active at DC, latches given a defined start, and every transient bench fails on the
        fallback and on a bias reference that moved more than 2% from its DC value at the first time point
-     - ``convert`` and ``linearity`` post scripts (log check), ``bias_start_error_pct`` row, ``startup``
+     - log check in every transient testbench (``convert``, ``linearity``, ``startup``, ``th_hold``);
+       rows ``convert_bias_start`` and ``linearity_bias_start``; ``startup``
    * - 5
      - A code-error reference taken at the clock edge ignores the sampling delay and the hold step, so a
        working converter shows 2-code errors
