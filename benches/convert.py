@@ -54,15 +54,18 @@ def logged(text, name):
 
 
 def latest_latch(times, table, edges, period, vdd):
-    """Latest therm crossing after each sampling edge of the record, within the hold half-period."""
-    latest = 0.0
+    """Latest therm crossing after each sampling edge of the record, up to the next edge."""
+    latest = None
     for k in range(SETTLE, SETTLE + RECORD):
-        window = (times > edges[k]) & (times < edges[k] + period / 2)
+        window = (times > edges[k]) & (times < edges[k] + period)
         for j in range(CODES - 1):
             wave = table[f"therm{j}"][window]
             crossed = np.flatnonzero(np.diff(np.sign(wave - vdd / 2)) != 0)
             if crossed.size:
-                latest = max(latest, times[window][crossed[-1] + 1] - edges[k])
+                when = times[window][crossed[-1] + 1] - edges[k]
+                latest = when if latest is None else max(latest, when)
+    if latest is None:
+        raise MeasureError("no comparator output changed in the whole record")
     return latest
 
 
