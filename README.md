@@ -26,8 +26,8 @@ clk --> gruvane_clock -------+-------- strobe                                   
 ## Results
 
 All figures below come from the schematic (no layout is drawn yet), from the `signoff run
-signoff/gruvane.toml` that `.ci/run` made in a clean clone of commit 2085860 on 2026-12-19. Mismatch rows take the worst of ten
-fixed seeds at each corner. Rows marked open stand in `signoff/pending`.
+signoff/gruvane.toml` that `.ci/run` made in a clean clone of commit 2085860 on 2026-12-19. Mismatch
+rows take the worst of ten fixed seeds at each corner. Rows marked open stand in `signoff/pending`.
 
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|
@@ -58,10 +58,10 @@ The converter's own figures, from the same run:
 | outermost transitions, no mismatch (LSB) | -14.989, 14.989 | -14.984, 14.984 | -15.003, 15.003 |
 | preamplifier gain at mid-scale | 1.95 | 1.81 | 2.01 |
 
-Run times in that run, each simulation on one core with eight in parallel: convert 705 s at
-typical (with the staircase), 374 s at slow_cold and 424 s at fast_hot; linearity 190 to 250 s a
-run (33 runs); cin 5 s, bias_loop under 1 s, startup 2 s. The whole run took 27 minutes on
-8 cores. The `th_hold` testbench has no row and runs only by hand (`make bench BENCH=th_hold`).
+Run times in that run, each simulation on one core with eight in parallel: convert 752 s at typical
+(with the staircase), 374 s at slow_cold and 445 s at fast_hot; linearity 193 to 243 s a run (33
+runs); cin 5 s, bias_loop under 1 s, startup 1 s. The whole run took 27 minutes on 8 cores. The
+`th_hold` testbench has no row and runs only by hand (`make bench BENCH=th_hold`).
 
 The misses at slow_cold and fast_hot come from timing. At slow_cold the comparators latch after the
 T/H starts tracking again. At fast_hot the strobe comes 0.95 ns after the clock, before the
