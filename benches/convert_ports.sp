@@ -2,8 +2,8 @@
 
 .param period=4n tedge0=2n vcm=0.75 fullscale=0.8
 
-* a 300 ns run of 1100 transistors: klu and reltol 1e-3 take it from 28 to 13 minutes; the held
-* levels need 0.1 mV, well inside that tolerance
+* klu and reltol 1e-3: a 40 ns stretch of the converting run took 98 s against 227 s with the sparse
+* solver and reltol 1e-4, and the 300 ns run at typical would not finish in 20 minutes otherwise
 .option klu reltol=1e-3
 
 vdd vdd 0 {vdd}
