@@ -1,11 +1,13 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
+PYTHON_EXE ?= python3
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl test test-rtl test-measure convert bench signoff check clean
+.PHONY: all rtl layout plots test test-rtl test-measure convert bench signoff check clean
 
-all: rtl
+all: rtl layout
 
 # encoder image for d_cosim (simulation="ivlng"), loaded by libvvp inside ngspice
 build/rtl/gruvane_encoder_cosim.vvp: rtl/gruvane_encoder_cosim.sv rtl/gruvane_encoder.sv
@@ -13,6 +15,17 @@ build/rtl/gruvane_encoder_cosim.vvp: rtl/gruvane_encoder_cosim.sv rtl/gruvane_en
 	$(IVERILOG) -g2012 -s gruvane_encoder_cosim -o $@ $^
 
 rtl: build/rtl/gruvane_encoder_cosim.vvp
+
+# the drawn preamplifier array, built and never committed
+build/gds/gruvane_array.gds: layout/gruvane_array.py
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) $< $@
+
+layout: build/gds/gruvane_array.gds
+
+# the committed picture of the drawn array
+plots: build/gds/gruvane_array.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/plot_array.py $< doc/gruvane_array.png
 
 test: test-rtl test-measure
 
@@ -23,20 +36,20 @@ test-measure:
 	$(PYTHON) -m pytest -q tests
 
 # whole converter at one corner, printing its codes, SFDR and power
-convert: rtl
+convert: rtl layout
 	signoff sim signoff/gruvane.toml convert --corner $(CORNER)
 
 # one bench at one corner while designing: make bench BENCH=linearity CORNER=slow_cold
-bench: rtl
+bench: rtl layout
 	signoff sim signoff/gruvane.toml $(BENCH) --corner $(CORNER)
 
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-check: rtl test signoff
+check: rtl layout test signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

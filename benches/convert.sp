@@ -1,11 +1,12 @@
 * convert, second pass: the converting run with the encoder, ladder set from the first pass
 
 .param fin={3/32/period} asig={0.5*fullscale*10**(-0.5/20)} phase=0.3
-.param nsettle=8 nrecord=32
+.param nsettle=8
 .param tstair={tedge0 + (nsettle + nrecord)*period}
 .csparam tstop={tedge0 + (nsettle + nrecord + nstair + 2.75)*period}
 
-* sine record, then a staircase through the code centres with steps at mid-track (nstair from the driver)
+* sine record or a staircase through the code centres with steps at mid-track (nrecord and nstair
+* from the driver)
 bvd vd 0 v = {time < tstair - period/2 ? asig*sin(2*pi*fin*(time - tedge0 - thdelay) + phase - 2*pi*fin*nsettle*period) :
 + (((floor((time - tstair)/period + 0.5) + min(1, ((time - tstair)/period + 0.5 - floor((time - tstair)/period + 0.5))/0.025) - 1) - 15.5)*lsbheld - thoffset)/thgain}
 
@@ -22,7 +23,7 @@ awrite [d_code0 d_code1 d_code2 d_code3 d_code4] [code0 code1 code2 code3 code4]
 save v(vd) v(clk) v(vdd) v(vrt) v(vrb) v(xadc.strobe) v(xadc.nbias) v(xadc.xbias.xcore.source) i(vdd) i(vrt)
 + v(code0) v(code1) v(code2) v(code3) v(code4) therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30
 
-* 8 settling cycles, 32 sine samples, the staircase, 2 cycles of latency
+* 8 settling cycles, the sine record or the staircase, 2 cycles of latency
 tran 25p $&tstop
 
 let vref_first_v = v(xadc.xbias.xcore.source)[0]

@@ -4,7 +4,7 @@
 
 * klu and reltol 1e-3: a 40 ns stretch of the converting run took 98 s against 227 s with the sparse
 * solver and reltol 1e-4, and the 300 ns run at typical would not finish in 20 minutes otherwise
-.option klu reltol=1e-3
+.option klu reltol=1e-3 trtol=7
 
 vdd vdd 0 {vdd}
 vss vss 0 0

@@ -7,20 +7,24 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 
 from gruvane_measure import MeasureError  # noqa: E402
+from gruvane_measure.convert import rising_edges  # noqa: E402
+from gruvane_measure.hold import sample, settled_fraction  # noqa: E402
 from gruvane_measure.linearity import summary, transition_levels  # noqa: E402
 from gruvane_measure.wrdata import check_log, read_table  # noqa: E402
 
 TRANSITIONS = 31
-
-# held samples, as driven by the deck: input (V differential at the pins) and read time (s)
-HELD = [(0.4, 7.25e-9), (-0.4, 11.25e-9), (0.0, 15.25e-9), (0.2, 19.25e-9), (-0.2, 23.25e-9)]
 FULLSCALE = 0.8
+READ_LEAD = 50e-12
 
-# comparator ramp: strobe edges, and the read of q once the decision is latched
-STROBE_FIRST = 3.25e-9
-PERIOD = 4e-9
-STROBES = 33
-LATCHED = 1.5e-9
+# strobes as the deck drives them: +fs, -fs after +fs, +2.5 LSB after -fs, then the offset search
+HELD_STROBES = 3
+PLUS, MINUS, PROBE = 0, 1, 2
+SEARCH_STROBES = 7
+# decisions on either side of an offset may overlap by the comparator's noise and memory
+OVERLAP_LIMIT = 0.5e-3
+# a decision is read this long after its strobe, before the next strobe changes the sr latch
+LATCHED = 3.4e-9
+PROBED = ("d15", "d16", "d17")
 
 
 def column(table, name, path):
@@ -29,44 +33,20 @@ def column(table, name, path):
     return table[name]
 
 
-def sample(time, values, when, path):
-    if when < time[0] or when > time[-1]:
-        raise MeasureError(f"{path}: {when:.3g} s lies outside the record")
-    return float(np.interp(when, time, values))
-
-
-def held_levels(path):
-    table = read_table(path)
-    time = column(table, "time", path)
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError(f"{path}: time is not increasing")
-    xp = column(table, "v(xp)", path)
-    xn = column(table, "v(xn)", path)
-    held = {}
-    for vin, when in HELD:
-        held[vin] = (sample(time, xp, when, path), sample(time, xn, when, path))
-    return table, time, held
-
-
-def comparator_offsets(table, time, path):
-    ramp = column(table, "v(ramp)", path)
-    strobe = column(table, "v(strobe)", path)
-    threshold = 0.5 * float(np.max(strobe))
-    if threshold <= 0.1:
-        raise MeasureError(f"{path}: the strobe never rises")
-    edges = STROBE_FIRST + PERIOD * np.arange(STROBES)
-    inputs = np.array([sample(time, ramp, edge, path) for edge in edges])
+def comparator_offsets(table, times, strobes, threshold, path):
+    """Offset of each comparator from its search: midway between the lowest input decided high and the highest
+    input decided low."""
     offsets = np.empty(TRANSITIONS)
     for j in range(1, TRANSITIONS + 1):
-        q = column(table, f"v(q{j})", path)
-        bits = np.array([sample(time, q, edge + LATCHED, path) > threshold for edge in edges])
-        flips = np.flatnonzero(np.diff(bits.astype(int)))
-        if bits[0] or not bits[-1] or flips.size != 1:
-            raise MeasureError(
-                f"comparator {j}: decisions {''.join('1' if bit else '0' for bit in bits)} do not "
-                f"flip once within the ramp ({inputs[0] * 1e3:.1f} to {inputs[-1] * 1e3:.1f} mV)")
-        last_low = flips[0]
-        offsets[j - 1] = 0.5 * (inputs[last_low] + inputs[last_low + 1])
+        inputs = sample(times, column(table, f"in{j}", path), strobes - READ_LEAD, f"in{j}")
+        bits = sample(times, column(table, f"v(q{j})", path), strobes + LATCHED, f"q{j}") > threshold
+        if bits.all() or not bits.any():
+            raise MeasureError(f"comparator {j}: decisions {''.join('1' if bit else '0' for bit in bits)} at "
+                               f"{inputs.min() * 1e3:.2f} to {inputs.max() * 1e3:.2f} mV do not bracket its offset")
+        low, high = inputs[~bits].max(), inputs[bits].min()
+        if low - high > OVERLAP_LIMIT:
+            raise MeasureError(f"comparator {j}: decided low at {low * 1e3:.2f} mV and high at {high * 1e3:.2f} mV")
+        offsets[j - 1] = 0.5 * (low + high)
     return offsets
 
 
@@ -78,14 +58,34 @@ def main():
     check_log(folder / "run.log")
 
     tran_path = folder / "tran.dat"
-    tran, time, held = held_levels(tran_path)
-    span = (held[0.4][0] - held[0.4][1]) - (held[-0.4][0] - held[-0.4][1])
+    tran = read_table(tran_path)
+    times = column(tran, "time", tran_path)
+    strobe = column(tran, "v(strobe)", tran_path)
+    threshold = 0.5 * float(np.max(strobe))
+    if threshold <= 0.25:
+        raise MeasureError(f"{tran_path}: the strobe never rises")
+    strobes = rising_edges(times, strobe, threshold)
+    if strobes.size != HELD_STROBES + SEARCH_STROBES:
+        raise MeasureError(f"{tran_path}: {strobes.size} strobes, expected {HELD_STROBES + SEARCH_STROBES}")
+
+    # held samples just before their strobes
+    xp = sample(times, column(tran, "v(xp)", tran_path), strobes[:HELD_STROBES] - READ_LEAD, "xp")
+    xn = sample(times, column(tran, "v(xn)", tran_path), strobes[:HELD_STROBES] - READ_LEAD, "xn")
+    held = xp - xn
+    span = held[PLUS] - held[MINUS]
     if span <= 0:
         raise MeasureError(f"{tran_path}: held span {span:.4g} V is not positive")
-    gain = span / FULLSCALE
-    gain_half = ((held[0.2][0] - held[0.2][1]) - (held[-0.2][0] - held[-0.2][1])) / (FULLSCALE / 2)
-    common_mode = 0.5 * (held[0.0][0] + held[0.0][1])
-    offsets = comparator_offsets(tran, time, tran_path)
+    common_mode = float((xp[PROBE] + xn[PROBE]) / 2)
+
+    # gain at the strobe against the dc gain, around mid-scale
+    probe_path = folder / "probe.dat"
+    probe = read_table(probe_path)
+    x_probe = column(probe, "v-sweep", probe_path)
+    dc = [column(probe, name, probe_path) for name in PROBED]
+    at_strobe = [sample(times, column(tran, name, tran_path), [strobes[PROBE]], name)[0] for name in PROBED]
+    settled = settled_fraction(at_strobe, held[PROBE], x_probe, dc)
+
+    offsets = comparator_offsets(tran, times, strobes[HELD_STROBES:], threshold, tran_path)
 
     sweep_path = folder / "sweep.dat"
     sweep = read_table(sweep_path)
@@ -101,7 +101,7 @@ def main():
     lsb = ladder / 16
     outputs = np.array([column(sweep, f"d{j}", sweep_path) for j in range(1, TRANSITIONS + 1)])
 
-    levels, gains = transition_levels(x, outputs, offsets)
+    levels, gains = transition_levels(x, outputs, offsets, settled)
     figures = summary(levels, lsb)
 
     for name in ("dnl_peak_lsb", "inl_peak_lsb", "inl_edge_lsb", "inl_first_lsb", "inl_last_lsb"):
@@ -110,10 +110,10 @@ def main():
     print(f"transition_last_lsb = {levels[-1] / lsb:.4f}")
     print(f"th_span_v = {span:.5f}")
     print(f"th_cm_v = {common_mode:.5f}")
-    print(f"th_gain = {gain:.4f}")
-    print(f"th_gain_half_scale = {gain_half:.4f}")
+    print(f"th_gain = {span / FULLSCALE:.4f}")
     print(f"lsb_array_mv = {lsb * 1e3:.3f}")
     print(f"preamp_gain = {gains[15]:.3f}")
+    print(f"settled_fraction = {settled:.4f}")
     print(f"comparator_offset_peak_mv = {np.max(np.abs(offsets)) * 1e3:.2f}")
 
 

@@ -8,17 +8,20 @@ vfast vdd_fast 0 pwl(0 0 10n {vdd})
 xslow pbias_slow nbias_slow vdd_slow 0 gruvane_bias
 vslow vdd_slow 0 pwl(0 0 10u {vdd})
 
-* design reference current per branch at each corner's supply, in uA
-vdesign design 0 {vdd < 1.1 ? 7.6 : (vdd > 1.3 ? 15.3 : 10.8)}
+* thermal voltage at the simulated temperature, for the conducting-state check
+bthermal thermal 0 v = 8.617333e-5*(temper + 273.15)
 
 .control
 op
 let iref = -i(vsteady)/2*1e6
-let design = v(design)
-let ratio = iref/design
+* the resistor of a conducting beta multiplier carries n ut ln 4, with n between 1 and 3 from weak
+* to moderate inversion; the state with no current carries nothing
+let drop = v(xsteady.xcore.source)
+let ratio = drop/(v(thermal)*ln(4))
 echo "iref_ua = $&iref"
-if ratio lt 0.8 or ratio gt 1.2
-  echo "error: bias not in its conducting state, iref $&iref uA against $&design uA"
+echo "resistor_drop_ut = $&ratio"
+if ratio lt 1 or ratio gt 3
+  echo "error: bias not in its conducting state, resistor drop $&drop V"
   quit 1
 end
 

@@ -5,7 +5,7 @@
 
 * bias and clock
 xbias pbias nbias vdd vss gruvane_bias
-xclock clk trk trk_b hld strobe clk_enc pbias nbias vdd vss gruvane_clock
+xclock clk trk trk_b hld eq strobe clk_enc pbias nbias vdd vss gruvane_clock
 
 * sampling and reference
 xth vinp vinn xp xn trk trk_b hld vdd vss nbias gruvane_th
@@ -17,7 +17,7 @@ xarray xp xn tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap1
 + op1 op2 op3 op4 op5 op6 op7 op8 op9 op10 op11 op12 op13 op14 op15 op16 op17 op18 op19 op20 op21
 + op22 op23 op24 op25 op26 op27 op28 op29 op30 op31 on1 on2 on3 on4 on5 on6 on7 on8 on9 on10 on11
 + on12 on13 on14 on15 on16 on17 on18 on19 on20 on21 on22 on23 on24 on25 on26 on27 on28 on29 on30
-+ on31 trk pbias nbias vdd vss gruvane_array
++ on31 eq pbias nbias vdd vss gruvane_array
 
 * comparators, output j drives therm j-1
 xcmp1 op1 on1 strobe therm0 vdd vss gruvane_comparator
@@ -84,6 +84,5 @@ xwt27 therm27 vss cparasitic c=10f
 xwt28 therm28 vss cparasitic c=10f
 xwt29 therm29 vss cparasitic c=10f
 xwt30 therm30 vss cparasitic c=10f
-xwe clk_enc vss cparasitic c=20f
 
 .ends gruvane_adc

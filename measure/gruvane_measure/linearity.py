@@ -47,12 +47,16 @@ def crossings(x, y):
     return points, slopes
 
 
-def transition_levels(x, outputs, offsets):
+def transition_levels(x, outputs, offsets, settled=1.0):
+    """Zero crossings of the DC sweep, each moved by its comparator offset over the gain at the strobe."""
     points, gains = crossings(x, outputs)
     offsets = as_vector(offsets, "offsets")
     if offsets.size != points.size:
         raise MeasureError(f"offsets: {offsets.size} values for {points.size} outputs")
-    return points + offsets / gains, gains
+    settled = as_number(settled, "settled fraction", positive=True)
+    if settled > 1.2:
+        raise MeasureError(f"settled fraction {settled:.3g} is above the DC output")
+    return points + offsets / (gains * settled), gains
 
 
 def inl_dnl(levels, lsb):
