@@ -5,6 +5,10 @@ gruvane cin: differential array input capacitance at mid-scale
 * klu and reltol 1e-3 for the short transient that finds the held common mode
 .option klu reltol=1e-3
 
+* the extracted array leaves a floating body node at every resistor unit, which the netlist ties
+* down through 1e15 ohm only; 1e12 ohm from every node keeps the matrix well conditioned
+.option rshunt=1e12
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 
@@ -142,6 +146,8 @@ xwq31 q31 vss cparasitic c=10f
 
 .control
 op
+let vref_op = v(xbias.xcore.source)
+set vref_op = "$&vref_op"
 let vcm_track = (v(thp) + v(thn))/2
 let vtop = vcm_track + 0.17
 let vbot = vcm_track - 0.17
@@ -149,8 +155,10 @@ alter vrt dc = vtop
 alter vrb dc = vbot
 
 * held common mode just before the second strobe
-save v(vdd) v(thp) v(thn) v(strobe) i(vxp)
+save v(vdd) v(thp) v(thn) v(strobe) i(vxp) v(xbias.xcore.source)
 tran 25p 8n
+let bias_start_error_pct = 100*abs(v(xbias.xcore.source)[0]/$vref_op - 1)
+echo "bias_start_error_pct = $&bias_start_error_pct"
 let half = v(vdd)[0]/2
 meas tran strobe_second when v(strobe)=$&half rise=2
 let read_time = strobe_second - 50p

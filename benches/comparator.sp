@@ -1,5 +1,9 @@
 gruvane comparator: 1 mV decisions of the 31 comparators on the strobe tree
 
+* the extracted array leaves a floating body node at every resistor unit, which the netlist ties
+* down through 1e15 ohm only; 1e12 ohm from every node keeps the matrix well conditioned
+.option rshunt=1e12
+
 vdd vdd 0 {vdd}
 
 * clock from 50 ohm with 50 ps edges, rising at 2 and 6 ns
@@ -226,8 +230,14 @@ cq31 q31 0 10f
 .ic v(q1)=0 v(q2)=0 v(q3)=0 v(q4)=0 v(q5)=0 v(q6)=0 v(q7)=0 v(q8)=0 v(q9)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0 v(q16)=0 v(q17)=0 v(q18)=0 v(q19)=0 v(q20)=0 v(q21)=0 v(q22)=0 v(q23)=0 v(q24)=0 v(q25)=0 v(q26)=0 v(q27)=0 v(q28)=0 v(q29)=0 v(q30)=0 v(q31)=0
 
 .control
-save v(vdd) v(clk) v(trk) v(eq) v(strobe) v(inp16) v(inn16) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
+op
+let vref_op = v(xbias.xcore.source)
+set vref_op = "$&vref_op"
+
+save v(xbias.xcore.source) v(vdd) v(clk) v(trk) v(eq) v(strobe) v(inp16) v(inn16) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(q16) v(q17) v(q18) v(q19) v(q20) v(q21) v(q22) v(q23) v(q24) v(q25) v(q26) v(q27) v(q28) v(q29) v(q30) v(q31)
 tran 20p 10.2n
+let bias_start_error_pct = 100*abs(v(xbias.xcore.source)[0]/$vref_op - 1)
+echo "bias_start_error_pct = $&bias_start_error_pct"
 let half = v(vdd)[0]/2
 let input = v(inp16) - v(inn16)
 let latest = 0

@@ -1,10 +1,11 @@
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+
+import passes
+from passes import logged
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
@@ -13,7 +14,7 @@ from gruvane_measure import MeasureError  # noqa: E402
 from gruvane_measure.convert import (code_check, convert_figures, held_gain_offset, read_codes, rising_edges,  # noqa: E402
                                      sampling_delay)
 from gruvane_measure.hold import sample  # noqa: E402
-from gruvane_measure.wrdata import check_log, read_table  # noqa: E402
+from gruvane_measure.wrdata import read_table  # noqa: E402
 
 SETTLE, RECORD, LATENCY, CYCLES = 8, 32, 2, 3
 CODES = 32
@@ -26,41 +27,14 @@ HOLD_RAMP_SLOPE = 0.1e9
 READ_LEAD = 50e-12
 OFFSET_LIMIT = 2e-3
 ENCODER = ROOT / "build/rtl/gruvane_encoder_cosim.vvp"
-NGSPICE_FAULT = re.compile(r"(?m)^(Error\b.*|.*can not be reused.*|.*mismatched XSPICE.*|\w+\s*=\s*failed.*|.*Transient op.*)$")
 
 
 def simulate(folder, name, body, params=()):
-    """One ngspice pass over the converter: the corner's header, the cells, the top netlist and a bench body."""
-    deck = folder / f"{name}.sp"
-    text = [f"gruvane convert, {name}",
-            f'.include "{os.environ["SIGNOFF_HEADER"]}"',
-            f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-            f'.include "{ROOT / "circuits/gruvane_adc.spice"}"',
-            (ROOT / "benches/convert_ports.sp").read_text(),
-            (ROOT / "benches" / body).read_text(),
-            *(f".param {key}={value:.9g}" for key, value in params),
-            ".end"]
-    deck.write_text("\n".join(text) + "\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exit code {done.returncode}, see {log}")
-    if faults := NGSPICE_FAULT.findall(text):
-        raise MeasureError(f"{name}: ngspice said '{faults[0].strip()}', see {log}")
-    check_log(log)
-    return text
-
-
-def logged(text, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", text)
-    if not found:
-        raise MeasureError(f"no value of {name} in the ngspice log")
-    try:
-        return float(found[-1])
-    except ValueError:
-        raise MeasureError(f"{name} = {found[-1]} is not a number") from None
+    """One ngspice pass over the converter: the top netlist, its ports and a bench body."""
+    parts = [f'.include "{ROOT / "circuits/gruvane_adc.spice"}"',
+             (ROOT / "benches/convert_ports.sp").read_text(),
+             (ROOT / "benches" / body).read_text()]
+    return passes.simulate(folder, name, f"gruvane convert, {name}", parts, params)
 
 
 def latest_latch(times, table, edges, period, vdd, first, count):

@@ -20,7 +20,7 @@ op
 let vref_op_v = v(xadc.xbias.xcore.source)
 echo "vref_op_v = $&vref_op_v"
 
-tran 25p 32n
+tran 25p 34n
 set wr_singlescale
 set wr_vecnames
 wrdata hold.txt v(vd) v(clk) v(xadc.xp) v(xadc.xn) v(xadc.strobe)

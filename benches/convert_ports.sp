@@ -4,7 +4,11 @@
 
 * klu and reltol 1e-3: a 40 ns stretch of the converting run took 98 s against 227 s with the sparse
 * solver and reltol 1e-4, and the 300 ns run at typical would not finish in 20 minutes otherwise
-.option klu reltol=1e-3 trtol=7
+.option klu reltol=1e-3
+
+* the extracted array leaves a floating body node at every resistor unit, which the netlist ties
+* down through 1e15 ohm only; 1e12 ohm from every node keeps the matrix well conditioned
+.option rshunt=1e12
 
 vdd vdd 0 {vdd}
 vss vss 0 0

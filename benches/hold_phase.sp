@@ -6,6 +6,10 @@ gruvane hold_phase: array settling at the strobe and held-sample movement up to 
 * klu and reltol 1e-3 keep the run near a minute; 1e-3 of the held levels is under 0.02 held LSB
 .option klu reltol=1e-3
 
+* the extracted array leaves a floating body node at every resistor unit, which the netlist ties
+* down through 1e15 ohm only; 1e12 ohm from every node keeps the matrix well conditioned
+.option rshunt=1e12
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 xbias pbias nbias vdd vss gruvane_bias

@@ -38,9 +38,11 @@ def main():
     high = float(np.max(strobe))
     if high < 0.5:
         raise MeasureError(f"{tran_path}: the strobe never rises")
+    # a fast corner fits one more strobe into the run, after the last decision
     strobes = rising_edges(times, strobe, high / 2)
-    if strobes.size != STROBES:
+    if strobes.size < STROBES:
         raise MeasureError(f"{tran_path}: {strobes.size} strobes, expected {STROBES}")
+    strobes = strobes[:STROBES]
     held_at = sample(times, held, strobes - READ_LEAD, "held sample")
     span = held_at[0] - held_at[2]
     if span <= 0:

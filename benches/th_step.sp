@@ -1,5 +1,9 @@
 gruvane th_step: T/H memory after a full-scale step, with the clock phases and the array as load
 
+* the extracted array leaves a floating body node at every resistor unit, which the netlist ties
+* down through 1e15 ohm only; 1e12 ohm from every node keeps the matrix well conditioned
+.option rshunt=1e12
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 vthsupply vdd vdd_th 0
@@ -50,7 +54,7 @@ set half = "$&half"
 * the run pauses at the first strobe, moves the ladder ends and resumes; ngspice logs the pause
 * as a convergence failure, which it is not
 stop when v(strobe) > $half
-tran 20p 19.2n
+tran 20p 20n
 let tread = time[length(time) - 1] - 20p
 meas tran xp0 find v(xp) at=$&tread
 meas tran xn0 find v(xn) at=$&tread

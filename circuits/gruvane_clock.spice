@@ -72,8 +72,9 @@ xmrp ramp clk_ext vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmrs ramp clk_ext sink vss sg13_lv_nmos w=2u l=0.13u
 * 20/0.5: about 20 uA at typical
 xmrc sink nbias vss vss sg13_lv_nmos w=20u l=0.5u ng=2
-* 2/1.1: about 35 fF of gate, inverted over the whole ramp
-xmrcap vss ramp vss vss sg13_lv_nmos w=3.2u l=1.1u
+* 2.9/1.1: about 50 fF of gate, inverted over the whole ramp; the strobe comes late enough for the
+* array to settle and early enough for the slowest decision before trk rises
+xmrcap vss ramp vss vss sg13_lv_nmos w=2.9u l=1.1u
 
 * threshold detector
 * ratioed so that det trips a little above vtn; the feedback pmos snaps det high and must stay

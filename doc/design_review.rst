@@ -44,8 +44,9 @@ First review
      - medium
      - start-up leg active at DC, latches given a defined start, and every transient bench fails on the
        fallback and on a bias reference that moved more than 2% from its DC value at the first time point
-     - log check in every transient testbench (``convert``, ``linearity``, ``startup``, ``th_hold``);
-       rows ``convert_bias_start`` and ``linearity_bias_start``; ``startup``
+     - log check in every transient testbench (``convert``, ``linearity``, ``startup``, ``th_step``,
+       ``hold_phase``); rows ``convert_bias_start``, ``linearity_bias_start``, ``hold_phase_bias_start``
+       and ``th_step_bias_start``; ``startup``
    * - 5
      - A code-error reference taken at the clock edge ignores the sampling delay and the hold step, so a
        working converter shows 2-code errors
@@ -64,7 +65,7 @@ First review
      - medium
      - first built as planned, then reversed after simulation (row 15): the sink switch opens with
        ``trk`` and the follower stops itself, which lifts both sides alike
-     - ``th_hold`` bench (held gain, compression, pedestal); held span and offset printed by
+     - ``th_step`` bench (held gain, common mode, pedestal); held span and offset printed by
        ``linearity`` and ``convert``
    * - 8
      - Small interface sinks make the outermost transitions the worst in the mismatch rows
@@ -101,14 +102,16 @@ Second review
      - high
      - once the array is drawn, ``convert`` runs with its extracted netlist at all three corners and the
        ``sfdr`` and ``function`` figures come from those runs
-     - not built yet: the layout is open in the pending list under ``layout``, with this rule
+     - the array is drawn and carries its layout key in the configuration, so ``convert``,
+       ``linearity``, ``cin`` and ``hold_phase`` simulate its extracted netlist at every corner
    * - 12
      - The 32-point sine record reaches only 16 of the 32 codes, so two swapped comparator outputs change
        no row
      - high
      - ``convert`` follows the sine record with a staircase through all 32 code centres, one per cycle;
        the project's row ``function_codes`` fails at typical unless every one is exact
-     - ``convert`` (``centre_code_misses``); measurement test with two swapped codes
+     - ``codes`` bench (``centre_code_misses``), beside the sine record of ``convert``; measurement test
+       with two swapped codes
    * - 13
      - A start-up figure taken against the bias's own final value passes when the bias never leaves its
        leakage state
@@ -138,8 +141,9 @@ they are kept here with the review's findings.
        sample is still near its rail at the strobe, so the converter remembers the previous sample
        (code errors of 5 LSB at typical)
      - high
-     - NMOS equalisers across every preamplifier and interface amplifier output pair, closed while
-       ``trk`` is high, so each hold starts from balanced outputs
+     - NMOS equalisers across every preamplifier and interface amplifier output pair, first closed
+       while ``trk`` was high, now on every output and closed by a pulse at the start of track
+       (row 19)
      - ``convert`` at all three corners (``code_error_lsb``, ``centre_code_misses``)
    * - 15
      - With the pull-down ahead of the sink switch, the sink drains the hold node after the follower
@@ -147,4 +151,68 @@ they are kept here with the review's findings.
        held transfer compresses by up to 4%, so 16 of the 32 code centres convert wrongly at typical
      - high
      - the sink switches open with ``trk``, before the pull-down
-     - ``th_hold`` bench at all three corners; ``function_codes`` row
+     - ``th_step`` bench at all three corners; ``function_codes`` row
+
+Review of the first cut
+-----------------------
+
+A reviewer with no part in the design read the first cut's circuits, testbenches and notes, worked the
+corners by arithmetic and read the hold-phase waveforms of the whole converter at each locked corner.
+The first cut was then reworked so that every step of the hold phase has a row of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 16
+     - The T/H remembers the previous sample at slow_cold: a -fs sample held after +fs reads 2.7 held
+       LSB beyond -fs after -fs, because the falling side is still slewing on its sink when the hold
+       starts; the first pass of ``convert`` averaged both histories into an offset and a delay
+     - high
+     - a reset pulse at the start of each track phase pulls both hold nodes low, so every sample
+       settles from below through its follower; follower, sink and switch scaled by 1.5; the first
+       pass of ``convert`` fits gain and offset over both step directions and repeated levels, reads
+       each level just before its strobe and fails on an offset above 2 mV
+     - ``th_memory`` row (``th_step`` with the clock block and the array as load) at every corner;
+       ``th_step`` at the six crossings
+   * - 17
+     - Comparator kickback collapses the held sample: at fast_hot the held differential falls 36 mV
+       within 0.35 ns of the strobe
+     - high
+     - not fixed; neutralising devices, a keeper on the tail node, cancelling capacitors and a
+       smaller pair were tried in the comparator, and none met the row without doubling the offset
+       or the input capacitance (bias and timing notes); the remaining fix lies in the array
+     - ``held_movement`` row (``hold_phase``), open in the pending list
+   * - 18
+     - The comparator cannot decide within the hold at slow_cold, and the latest latch lands after
+       ``trk`` closes the equalisers
+     - high
+     - hold stretched by about 0.4 ns past the falling edge, comparator tail 16/0.13 um and a NAND SR
+       latch one gate after the latch node
+     - ``decision_margin`` and ``decision_errors`` rows (``comparator``) at every corner and at the
+       six crossings
+   * - 19
+     - The array is about half settled at the strobe, so the linearity rows divide comparator offsets
+       by too large a gain
+     - high
+     - equaliser pulse at the start of track, every output equalised, narrower and lower load
+       resistors, strobe 0.4 ns later; ``linearity`` refers each offset through the DC gain times the
+       settled fraction that it measures at the strobe on its own clock block
+     - ``settled_fraction`` row (``hold_phase``), open at slow_cold; ``dnl_peak`` and ``inl_peak``
+   * - 20
+     - Input capacitance has no room for the drawn wiring: 372 fF at fast_hot at the held common mode
+     - high
+     - pairs 6/0.4 um; ``cin`` takes its common mode from a held sample of its own T/H and clock, and
+       simulates the extracted array
+     - ``cin`` row on the extracted array at every corner; ``cin`` at the six crossings
+   * - 21
+     - The top edge runs out of headroom at ff, 70 C, 1.08 V
+     - medium
+     - no change; ``linearity`` without mismatch at that crossing keeps the outermost transitions
+       within 0.04 LSB of their places
+     - ``linearity`` at ff, 70 C, 1.08 V and ss, 70 C, 1.08 V in the crossed-corner table

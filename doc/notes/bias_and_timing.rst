@@ -9,18 +9,9 @@ Bias
 
 The bias is a beta multiplier in weak inversion. A 10/0.5 um NMOS diode sets ``nbias`` and a
 40/0.5 um PMOS diode (ng=4) sets ``pbias``. The second NMOS is four times wider and has a 1 x 26 um
-rppd resistor in its source. Each branch carries the reference current below. Consumers mirror it
-with their own W/L at L = 0.5 um, so the NMOS density is about 1.1 uA per um of width and the PMOS
-density about 0.27 uA per um at typical.
-
-==========  ===============  ==============  ==============  ===========================
-Corner      Reference (uA)   PMOS 50/0.5     NMOS 250/0.5    NMOS 17.5/1.6 at 0.3 V
-                             at 0.3 V (uA)   at 0.1 V (uA)   (uA)
-==========  ===============  ==============  ==============  ===========================
-typical     10.8             12.4            242             14.5
-slow_cold   7.6              8.5             163             12.9
-fast_hot    15.3             18.0            355             16.7
-==========  ===============  ==============  ==============  ===========================
+rppd resistor in its source. Each branch carries about 10.8 uA at typical. Consumers mirror it with
+their own W/L at L = 0.5 um, so the NMOS density is about 1.1 uA per um of width and the PMOS density
+about 0.27 uA per um at typical.
 
 A start-up leg is always active. A long PMOS (0.15/10 um) holds the gate of a 1/0.5 um NMOS high,
 which pulls ``pbias`` down until ``nbias`` turns on a 4/0.5 um sense device. The zero-current state
@@ -29,73 +20,61 @@ without a nodeset. In the conducting state the leg draws below 10 nA. Both bias 
 1 pF cmim decoupling capacitor.
 
 The loop is opened at the gate of the mirror PMOS for the loop gain testbench. The core is a
-subcircuit of its own with that gate as a port, and the cell ties it to ``pbias``.
-
-==========  ===================  ===============  ============
-Corner      Loop gain at DC      Start-up, worst  Run time
-            (dB, limit -3)       ramp (us, 2)     (s)
-==========  ===================  ===============  ============
-typical     -8.0                 0.17             1.0 / 3.3
-slow_cold   -7.7                 0.23             0.9 / 3.1
-fast_hot    -8.2                 0.10             1.0 / 2.6
-==========  ===================  ===============  ============
+subcircuit of its own with that gate as a port, and the cell ties it to ``pbias``. Both the loop
+gain and the start-up testbenches first check that the DC operating point is the conducting one:
+the resistor of a conducting core carries n Ut ln 4, with n between 1 and 3, at the simulated
+temperature, where the leakage state carries nothing. The check needs no design current for the
+corner, so it holds at the crossings too.
 
 Clock
 -----
 
-The clock input is buffered twice. Two NOR gates, each waiting for the other phase to fall, make
-non-overlapping track (``trk``) and hold (``hld``) phases, so the follower pull-down never conducts
-while the input switch is closed. ``trk_b`` is driven from the same node as ``trk`` through one
-weak stage, so that its edge lands within 10 ps of ``trk``.
+The clock input is buffered twice. The falling edge of the buffered clock is then delayed by two
+long-channel inverters, and a NOR gate of the clock and its delayed copy gives a stretched clock
+whose rising edge follows ``clk`` and whose falling edge comes about 0.4 ns later. Two NOR gates,
+each waiting for the other phase to fall, make non-overlapping track (``trk``) and hold (``hld``)
+phases from the stretched clock, so the follower pull-down never conducts while the input switch is
+closed, and the hold lasts about 0.5 ns longer than half the period. ``trk_b`` is driven from the
+same node as ``trk`` through one weak stage, so that its edge lands within 10 ps of ``trk``.
 
-The strobe delay is a ramp precharged to vdd while ``clk`` is low and discharged after the rising
-edge by a sink mirrored from ``nbias``. A ratioed detector trips a little above the NMOS threshold
-and drives a tapered chain onto the strobe net. The sink current falls by 30% at slow_cold and rises
-by 42% at fast_hot, and the drop from vdd to the detector threshold moves with vdd - vtn in the same
-direction, which cancels most of the spread. ``clk_enc`` is ``clk`` through two further inverters.
+The equaliser pulse ``eq`` is the AND of ``trk`` and an inverted copy of ``trk`` delayed by three
+long-channel inverters. It closes the array's output equalisers for about 0.4 ns at the start of
+each track phase, while the track-and-hold resets and slews to the new sample, and opens them again
+so that the array settles for the rest of the track phase and the first part of the hold.
 
-The testbench ``benches/strobe.sp`` loads ``trk``, ``trk_b`` and ``hld`` with 50 fF each, drives the
-strobe net into 31 comparators and feeds every comparator 1 mV from 20 kohm and 20 fF per side. It is
-run by hand with the models of each corner and is not a sign-off testbench. All times are from the
-rising edge of ``clk``.
+The strobe delay is a ramp precharged to vdd while the stretched clock is low and discharged after
+the rising edge by a sink mirrored from ``nbias``. A ratioed detector trips a little above the NMOS
+threshold and drives a tapered chain onto the strobe net. The sink current falls at slow_cold and
+rises at fast_hot, and the drop from vdd to the detector threshold moves with vdd - vtn in the same
+direction, which cancels most of the spread. The strobe falls, and the comparators reset, with the
+stretched clock. ``clk_enc`` is ``clk`` through two further inverters.
 
-==========  ========  ==========  ==========  ============  ==================  ========
-Corner      trk (ns)  trk_b (ns)  hld (ns)    strobe (ns)   latest latch (ns)   Run (s)
-==========  ========  ==========  ==========  ============  ==================  ========
-typical     0.25      0.24        0.40        1.10          1.80                52
-slow_cold   0.38      0.37        0.62        1.43          2.63                63
-fast_hot    0.19      0.18        0.29        0.92          1.42                51
-==========  ========  ==========  ==========  ============  ==================  ========
-
-The strobe misses its 1.0 ns minimum at fast_hot, and the latest decision misses 1.9 ns at
-slow_cold.
+The order of events in one period is set by the rows of the hold phase: the track-and-hold settles
+within the track phase (``th_memory``), the array reaches most of its DC output by the strobe
+(``settled_fraction``), every 1 mV decision lands 0.2 ns before ``trk``, ``eq`` or the strobe's
+fall disturbs it (``decision_margin``), and the held sample stays put until the latest decision
+(``held_movement``). The comparator testbench (``benches/comparator.sp``) measures the margin on its
+own clock block, with 31 comparators on the strobe tree, each fed 1 mV through 16 kohm and 40 fF per
+side.
 
 Comparator
 ----------
 
-The comparator is a StrongARM latch with a PMOS input pair (16/0.25 um, n-well on vdd), NMOS reset
-of all four internal nodes and a NOR SR latch behind two buffer inverters per side. The strobe is
-inverted inside the cell, so each strobe input is one 3/1.5 um inverter.
-
-==========  ==============================  ===================
-Corner      Decision for 1 mV, strobe to q  Energy per decision
-==========  ==============================  ===================
-typical     0.62 to 0.69 ns                 0.19 pJ
-slow_cold   1.14 to 1.25 ns                 0.14 pJ
-fast_hot    0.42 to 0.46 ns                 0.27 pJ
-==========  ==============================  ===================
-
-The input-referred offset is about 3.5 to 4 mV sigma at typical: 4.0 mV over ten mismatch seeds
-in steps of 0.5 mV, and 3.5 mV from the sensitivity of the offset to each device's threshold. The
-input pair gives 1.6 mV of it. Both figures miss the 2 mV budget.
+The comparator is a StrongARM latch with a PMOS input pair (16/0.25 um, n-well on vdd), a 16/0.13 um
+tail, NMOS reset of all four internal nodes, one inverter per latch node and a NAND SR latch, so
+``q`` moves one gate after the latch node. The strobe is inverted inside the cell by one 6/3 um
+inverter. The input-referred offset is 4.6 mV sigma at typical (48 offsets over three fixed seeds, a
+1 mV step per strobe behind 16 kohm, scratch offset deck on the schematic), against the 2 mV of the
+budget; the pair's 0.25 um length sets most of it, and a 16/0.13 um pair gave 7.2 mV on the same
+deck.
 
 Design failures
 ---------------
 
 SR latch hysteresis
    The NOR latch loaded the two latch nodes by different amounts depending on the stored state,
-   so the comparator kept its previous decision against 20 mV. Two buffer inverters per side now
-   drive the latch, and the latch nodes see equal loads.
+   so the comparator kept its previous decision against 20 mV. An inverter on each latch node now
+   drives the SR latch, and the latch nodes see equal loads whatever the stored state.
 
 Input kickback
    With a 20 kohm source the comparator inputs rise by 0.1 to 0.2 V at every strobe edge, because
@@ -114,10 +93,35 @@ Latch offset
 
 Decision time at slow_cold
    At slow_cold the thresholds of the latch PMOS and NMOS add up to about 1.0 V against the 1.08 V
-   supply less the tail and input pair, so the latch regenerates slowly near its trip point. Longer
-   latch devices, whose lower thresholds come from the reverse short-channel effect, were slower
-   because of their larger capacitance. The decision for 1 mV takes 1.14 to 1.25 ns against a
-   0.5 ns target, which is not met.
+   supply less the tail and input pair, so the latch regenerates slowly near its trip point, and the
+   first cut took 1.14 to 1.25 ns for 1 mV. The NOR SR latch behind two inverters put four gates
+   between the latch node and ``q``, about 0.45 ns of it. One inverter per side and a NAND SR latch
+   gave 1.07 ns, and a tail widened from 4/0.13 to 16/0.13 um gave 0.91 ns (``comparator`` bench on
+   the schematic at slow_cold, which prints the decision with the margin that the
+   ``decision_margin`` row judges). Wider tails, wider or shorter latch NMOS devices, longer latch
+   PMOS devices and lighter buffers were no faster.
+
+Memory of unreset nodes
+   Leaving ``dp`` and ``dn`` unreset saved about 0.15 ns at slow_cold, but their residual charge
+   depends on the last decision and added about 2.5 mV of offset towards the opposite decision, also
+   with an equaliser between them. The resets stay. A bench whose input alternates sign every period
+   hides such memory, so the offset was measured on a monotonic input.
+
+Kickback into the held sample
+   At the strobe the pair's common source climbs from about 0.45 V to 1.13 V within 50 ps, and the
+   pair enters triode with its whole channel formed before the latch resolves. Its gates draw that
+   charge from the array outputs (270 to 350 mV of common mode behind 16 kohm), and the preamplifier
+   pairs pass part of it, unequally, to the hold nodes, which is what the ``held_movement`` row
+   measures. With the comparator gates fed through ideal buffers in a diagnostic run the movement
+   fell to 0.05 to 0.11 held LSB, so the comparator's charge is the whole excess. In the comparator
+   itself, a weak always-on source on the tail node cut only 8 to 34% of the kick and raised the
+   differential input capacitance from 21 fF to 29 to 74 fF; cross-coupled neutralising devices cut
+   the differential part only and moved the held sample more; a capacitor bootstrapped from each
+   input left a memory in the next hold; a 7 to 12 fF capacitor from each input to the inverted
+   strobe brought the movement to 0.3 to 0.5 held LSB at the cost of input capacitance and settling,
+   and an 8/0.25 um pair with it met 0.25 at two corners but doubled the offset to 8.9 mV. None was
+   kept. The fix lies in the array: a cascode above the preamplifier pairs, or a lower output
+   resistance, to shield the hold nodes from the outputs.
 
 Detector pull-up from pbias
    A detector pull-up of L = 0.13 um on ``pbias`` never turned on, because ``pbias`` is set for
@@ -131,13 +135,38 @@ Detector feedback at slow_cold
 Strobe delay spread
    A ramp discharged by the bias current to an ordinary inverter threshold gave 0.97 to 1.95 ns over
    corners, because the bias current moves by a factor of two. The detector now trips a little above
-   vtn, which compensates most of it, but the spread is still a factor of 1.55 against the 1.5 of the
-   window. The delay is centred so that slow_cold stays inside, and fast_hot lands at 0.92 ns.
+   vtn, which compensates most of it, but the spread is still a factor of 1.55.
+
+Latest decision after the next sample
+   In the first cut the hold ended with the falling clock edge, and at slow_cold the latest 1 mV
+   decision (2.72 ns after the rising edge in the convert run of that cut) came after ``trk`` had
+   risen and closed the equalisers. The falling edge is now stretched by about 0.4 ns before it
+   starts the track phase and resets the comparators, and the comparator decides faster (see below).
+
+Equaliser pulse too long at slow_cold
+   The first equaliser pulse, three inverters loaded by 1 um x 0.5 um gate capacitors, lasted 0.85 ns
+   at typical and ran past the next rising edge at slow_cold (clock timing scratch runs on the
+   schematic). Only the first stage is loaded now, with a 0.5 um x 0.4 um gate.
+
+Strobe moved later
+   With the strobe at 1.2 ns (typical) after the clock, the array reached 0.72 of its DC output at
+   typical and 0.42 at slow_cold (``hold_phase`` scratch runs on the schematic). A ramp capacitor of
+   3.2/1.1 um instead of 2/1.1 um moved the strobe by about 0.4 ns at every corner, but on the
+   extracted array it left the slowest 1 mV decision at slow_cold only 0.16 ns before the next
+   track phase (``comparator``, slow_cold). The capacitor is 2.9/1.1 um, which gives back about
+   0.1 ns of that margin.
 
 Start-up without the start-up leg
    Without the leg the DC operating point still found the conducting state, but a 10 ns supply ramp
    left the core at its leakage current for 3.5 us. The start-up testbench therefore takes the final
    current from the DC operating point at full supply and fails unless both ramps end within 2% of it.
+
+Conducting state judged from the supply
+   The first start-up and loop gain testbenches compared the reference current with a design value
+   chosen from the supply voltage (7.6, 10.8 or 15.3 uA). At a crossing such as ss, 70 C, 1.08 V the
+   current is 9.8 uA, 1.29 times the value guessed from its 1.08 V supply, so that check would have
+   failed a working core. The check now uses the resistor's drop in thermal voltages, which reads
+   1.65 to 2.14 at the locked corners and the six crossings (``bias_loop`` runs on the schematic).
 
 Comparisons in ngspice control blocks
    Inside ``.control`` a ``>`` is read as an output redirection. The testbenches use ``gt``, ``lt``

@@ -1,81 +1,103 @@
 Front end design notes
 ======================
 
-These notes record failures met while the track-and-hold, the ladder and the preamplifier array
-were sized, each with its cause and its fix or its present state.
+Track-and-hold
+--------------
+
+Each side is a transmission-gate input switch, an NMOS source follower (120/0.2 um) with its sink
+(375/0.5 um on a filtered ``nbias``) and the sink's series switch (30/0.13 um), a 400 fF cmim hold
+capacitor and a 10/0.13 um reset device from the hold node to vss. The PMOS half of the input switch
+has its n-well on the input, so it conducts without body effect near 0.55 V at slow_cold. The sink
+switches open with ``trk``, before ``hld`` pulls the follower gates down, so the follower carries
+the last of its current into the hold node and stops itself, which lifts both sides alike.
+
+A pulse made inside the cell from ``trk`` and ``trk_b`` (four inverters and a NOR gate) turns the
+reset devices on for the first 0.2 to 0.4 ns of each track phase. Both hold nodes fall towards vss,
+and every sample then settles from below through its follower, whatever the previous sample left.
+The reset fights the follower as it turns on, so the cell draws a current spike of 4 to 8 mA for
+about 0.2 ns at each track start (``th_step`` runs on the schematic), which the supply decoupling of
+the macro must absorb.
+
+Preamplifier array
+------------------
+
+Each preamplifier has two PMOS pairs of 6/0.4 um with their own 67/0.5 um tails at about 8.7 uA per
+device, and 0.5/33.5 um rppd loads of 17.3 kohm. The averaging resistors are 0.5/25.1 um (13 kohm
+each, 1.5 R0 between neighbours) and the terminations 0.5/16.75 um (8.7 kohm, 2 R1 - R0). The
+interface amplifiers use the same tails and loads, pairs of 8.49/0.566 um and sinks of 23.3/1.6 um.
+Every output pair, interpolated ones included, has a 4/0.13 um NMOS equaliser driven by ``eq``.
+
+The array is drawn by ``layout/gruvane_array.py`` and simulated extracted wherever the converter's
+benches include it. Its area, wiring capacitance and the extracted input capacitance are in the
+README.
+
+Design failures
+---------------
 
 Hold pedestal and held gain
----------------------------
-
-In the first cut the sink switch followed ``hld`` through an inverter, so the follower gate was
-pulled down before the sink stopped, as the plan asked. The held output then sat 0.09 to 0.13 V
-below its track level, the held gain was 0.71 to 0.81 against 0.85 in track, and the held transfer
-compressed by 3 to 5% at full scale. The sink kept drawing current from the hold node after the
-follower had cut off, and that current depends on the output level through the sink's drain
-voltage, which sits at the edge of saturation.
-
-The sink switches now take ``trk``, so they open when tracking ends and before ``hld`` pulls the
-follower gates down. The follower carries the last of its current into the hold node and stops
-itself, which lifts both sides by nearly the same amount. The ``th_hold`` testbench (the
-converter's clock phases, 300 fF on each hold node, schematic) gave, with the first-cut T/H and
-then with the present one:
-
-==========  ===========  ===========  ==============  ==============  ===========  ===========
-Corner      Held gain    Held gain    Compression     Compression     Pedestal     Pedestal
-            first cut    present      first cut       present         first cut    present
-==========  ===========  ===========  ==============  ==============  ===========  ===========
-typical     0.784        0.857        2.5%            0.3%            99 mV        23 mV
-slow_cold   0.789        0.866        0.7%            -2.1%           77 mV        6 mV
-fast_hot    0.775        0.858        4.2%            1.7%            131 mV       47 mV
-==========  ===========  ===========  ==============  ==============  ===========  ===========
-
-Compression is the held gain at half scale over the held gain at full scale, less one.
-
-In the convert testbench at typical the staircase through all 32 code centres went from 16 wrong
-codes to none, and the sine record from a worst code error of 5 to 1, with the equalisers of the
-next section in place as well. The linearity testbench drives the T/H with bench phases whose track
-and hold edges coincide, so it shows a lower held gain (0.77 at typical) than the converter (0.84).
-Both set their ladder from their own held span.
+   In the first cut the sink switch followed ``hld`` through an inverter, so the follower gate was
+   pulled down before the sink stopped. The sink kept drawing a level-dependent current from the hold
+   node after the follower had cut off, the held gain fell to 0.71 to 0.81 and the held transfer
+   compressed by 3 to 5%. The sink switches now take ``trk``.
 
 Array output memory
--------------------
+   The first convert run gave code errors of up to 5 LSB, because a preamplifier saturated by the
+   previous sample had not left its rail by the strobe. Equalisers across the odd outputs, closed for
+   the whole track phase, fixed it at typical in the first cut. With the equalisers on a short pulse
+   the interpolated outputs, which reach balance only through the 13 kohm averaging resistors, kept
+   the previous sample (a settled fraction of -2.9 at typical in the first ``hold_phase`` run), so
+   every output now has its own equaliser.
 
-The first convert run at typical gave code errors of up to 5 LSB, and its codes matched the input
-of about 2 ns before each sampling edge better than the input at the edge. The driving-point
-impedance of a preamplifier output with its comparator attached is 16.4 kohm with a 3 dB frequency
-of 149 MHz (a time constant of 1.07 ns) at typical, where the plan assumed 0.7 ns. The strobe comes
-only 0.7 ns after the hold starts, and a preamplifier saturated by the previous sample has not left
-its rail by then. Every preamplifier output pair and both interface amplifier outputs now have an
-NMOS equaliser (4/0.13 um, about 1 kohm against the 23 kohm loads) that is closed while ``trk`` is
-high. Each hold starts from balanced outputs, so the settling at the strobe scales the outputs
-alike and leaves the zero crossings in place. The equalisers are open during the linearity sweep
-and in the cin testbench, which is the larger of the two capacitances.
+Track-and-hold memory at slow_cold
+   A full-scale step from the previous sample left 2.7 held LSB at slow_cold (``th_step`` on the first
+   cut's T/H). The falling side slewed on its sink while its follower was off, and the slewing source
+   dragged the follower gate down, where both switch devices sit at their threshold near 0.55 V.
+   Two, three and four times the sink, follower and switch current left 2.15, 1.28 and 1.09 LSB and
+   pulled the held common mode down to 0.266 V. The reset pulse fixed it: every sample settles from
+   below through its follower. A reset of 5, 7, 10 and 20 um left 0.31, 0.18, 0.14 and 0.20 LSB at
+   slow_cold, so 10 um is used; a narrower one does not reach the low side in time and a wider one
+   fights the rising follower.
+
+Pedestal with a larger follower
+   A follower scaled by more than 1.5 dragged the hold node down through its gate-source capacitance
+   when ``hld`` pulled the gate low, and the held common mode fell to 0.21 to 0.27 V at slow_cold. The
+   follower, sink and switch are scaled by 1.5 at the first cut's current density.
+
+Array settling at the strobe
+   The outputs settle with a time constant of about 1.2 ns at typical (``hold_phase``), set by the
+   17 kohm loads and about 35 fF on each output node, of which the comparator input is about 19 fF in
+   reset. The rows' attempts, each from ``hold_phase`` runs on the schematic:
+
+   =========  ===================================================================  =========  =========  =========
+   Attempt    Change                                                               typical    slow_cold  fast_hot
+   =========  ===================================================================  =========  =========  =========
+   1          equaliser pulse, every output equalised, 1 um wide 17.3 kohm loads   0.64       0.37       0.74
+   2          loads 0.5 um wide, pairs 6/0.4 um                                    0.72       0.42       not run
+   3          13 kohm loads at 23 uA, strobe 0.4 ns later                          0.80       0.50       0.93
+   4          17.3 kohm loads at 17 uA, strobe 0.4 ns later                        0.84       0.55       0.92
+   =========  ===================================================================  =========  =========  =========
+
+   Attempt 3 pushed the pair current to 1.9 uA/um, and at slow_cold the tails left saturation: the
+   mid-scale DC gain fell from 1.5 to 0.5, so it was not kept. At slow_cold the outputs first move away
+   from the new sample for about 0.3 ns after the equalisers open, and only then settle towards it.
+   Removing the T/H reset left the settled fraction there at 0.547, and tying the pairs' wells to vdd
+   instead of their sources raised it only to 0.58 (scratch runs on attempt 4), so neither the reset
+   nor the well capacitance is the main cause. The row stays open with the best figure of attempt 4.
+
+Headroom at the top edge
+   At ff, 70 C, 1.08 V the held common mode is 0.39 V, and the top tap near 0.56 V, which leaves the
+   pair and tail of preamplifier 16 little room. The linearity testbench without mismatch at that
+   crossing (see the crossed-corner table) shows the outermost transitions within 0.04 LSB, so no
+   change was made.
 
 Interface sink current
-----------------------
-
-A 16/1.6 um sink on the shared nbias carries 12 uA at typical (13.9 uA at slow_cold, 10.5 uA at
-fast_hot with a fixed 10 uA reference) against the 13 uA of the shift stage, because nbias is set
-for a 0.5 um reference and the longer device has a lower threshold voltage. The sink was widened
-to 17.5/1.6 um. The remaining spread over corners is common to both sinks of an amplifier, so it
-moves only the output common mode of the interface amplifier. At the unit current density of
-nbias the sink runs at gm/Id of about 17, not 12, so its current mismatch is larger than budgeted.
-
-Comparator offset ramp
-----------------------
-
-The first comparator ramp of the linearity testbench covered -8 to +8 mV in 1 mV steps. With
-mismatch, several comparators in each draw flipped outside it, because the comparator's offset
-sigma is about 3 to 4 mV rather than 2 mV. The ramp now covers -24.75 to 23.25 mV in 1.5 mV steps
-(33 strobes), which doubles the transient to 134 ns. A comparator that does not flip exactly once
-inside the ramp fails the run.
+   A 16/1.6 um sink on the shared ``nbias`` carries less than the shift stage's current at typical,
+   because ``nbias`` is set for a 0.5 um reference and the longer device has a lower threshold. The
+   sink was widened. The remaining spread over corners is common to both sinks of an amplifier, so it
+   moves only the output common mode of the interface amplifier.
 
 Input capacitance at the held common mode
------------------------------------------
-
-The cin testbench biases the array at the track-mode common mode of the track-and-hold, with the
-ladder centred there. At fast_hot this gives 349 fF against the 350 fF limit. At the held common
-mode (0.286 V), with the ladder centred there, the same array gives 372 fF, which misses the limit
-(326 fF at typical and 301 fF at slow_cold).
-The estimated wiring on each input is 36 fF of it at fast_hot. The pedestal fix above, or a
-testbench that takes the common mode from a held sample, is needed before this row can be trusted.
+   At the held common mode, which is the converter's mid-scale, the first cut's array read 372 fF at
+   fast_hot against 350 fF. The cin testbench now takes its common mode from a held sample of its own
+   T/H and clock. Pairs of 6/0.5 um at the higher current read 364 fF on the schematic at fast_hot;
+   6/0.4 um pairs brought it to 312 fF, at the cost of about 12% more pair offset.

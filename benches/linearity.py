@@ -4,27 +4,34 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
+import passes
+from passes import logged
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "measure"))
 
 from gruvane_measure import MeasureError  # noqa: E402
 from gruvane_measure.convert import rising_edges  # noqa: E402
 from gruvane_measure.hold import sample, settled_fraction  # noqa: E402
 from gruvane_measure.linearity import summary, transition_levels  # noqa: E402
-from gruvane_measure.wrdata import check_log, read_table  # noqa: E402
+from gruvane_measure.wrdata import read_table  # noqa: E402
 
 TRANSITIONS = 31
 FULLSCALE = 0.8
 READ_LEAD = 50e-12
+BIAS_START_LIMIT = 0.02
 
-# strobes as the deck drives them: +fs, -fs after +fs, +2.5 LSB after -fs, then the offset search
+# first pass, as linearity_hold.sp drives it: +fs, -fs after +fs, +2.5 LSB after -fs
 HELD_STROBES = 3
 PLUS, MINUS, PROBE = 0, 1, 2
-SEARCH_STROBES = 7
+PROBED = ("d15", "d16", "d17")
+
+# second pass, as linearity_search.sp drives it; a decision is read this long after its strobe,
+# before the next strobe changes the sr latch
+SEARCH_STROBES = 6
+LATCHED = 3.4e-9
 # decisions on either side of an offset may overlap by the comparator's noise and memory
 OVERLAP_LIMIT = 0.5e-3
-# a decision is read this long after its strobe, before the next strobe changes the sr latch
-LATCHED = 3.4e-9
-PROBED = ("d15", "d16", "d17")
 
 
 def column(table, name, path):
@@ -33,9 +40,32 @@ def column(table, name, path):
     return table[name]
 
 
-def comparator_offsets(table, times, strobes, threshold, path):
+def strobe_edges(table, times, count, path):
+    strobe = column(table, "v(strobe)", path)
+    threshold = 0.5 * float(np.max(strobe))
+    if threshold <= 0.25:
+        raise MeasureError(f"{path}: the strobe never rises")
+    # a fast corner fits one more strobe into the run, after the last one read
+    edges = rising_edges(times, strobe, threshold)
+    if edges.size < count:
+        raise MeasureError(f"{path}: {edges.size} strobes, expected {count}")
+    return edges[:count], threshold
+
+
+def bias_start(text, name):
+    error = abs(logged(text, "vref_first_v") / logged(text, "vref_op_v") - 1)
+    if error > BIAS_START_LIMIT:
+        raise MeasureError(f"{name}: bias reference at the first time point {100 * error:.2f}% off its DC value")
+    return error
+
+
+def comparator_offsets(folder):
     """Offset of each comparator from its search: midway between the lowest input decided high and the highest
     input decided low."""
+    path = folder / "search.dat"
+    table = read_table(path)
+    times = column(table, "time", path)
+    strobes, threshold = strobe_edges(table, times, SEARCH_STROBES, path)
     offsets = np.empty(TRANSITIONS)
     for j in range(1, TRANSITIONS + 1):
         inputs = sample(times, column(table, f"in{j}", path), strobes - READ_LEAD, f"in{j}")
@@ -51,41 +81,29 @@ def comparator_offsets(table, times, strobes, threshold, path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR") or (sys.argv[1] if len(sys.argv) > 1 else None)
-    if not folder:
-        raise MeasureError("no run folder: SIGNOFF_DIR is not set")
-    folder = Path(folder)
-    check_log(folder / "run.log")
+    folder = Path(os.environ["SIGNOFF_DIR"])
 
-    tran_path = folder / "tran.dat"
-    tran = read_table(tran_path)
-    times = column(tran, "time", tran_path)
-    strobe = column(tran, "v(strobe)", tran_path)
-    threshold = 0.5 * float(np.max(strobe))
-    if threshold <= 0.25:
-        raise MeasureError(f"{tran_path}: the strobe never rises")
-    strobes = rising_edges(times, strobe, threshold)
-    if strobes.size != HELD_STROBES + SEARCH_STROBES:
-        raise MeasureError(f"{tran_path}: {strobes.size} strobes, expected {HELD_STROBES + SEARCH_STROBES}")
-
-    # held samples just before their strobes
-    xp = sample(times, column(tran, "v(xp)", tran_path), strobes[:HELD_STROBES] - READ_LEAD, "xp")
-    xn = sample(times, column(tran, "v(xn)", tran_path), strobes[:HELD_STROBES] - READ_LEAD, "xn")
+    # first pass: held span and common mode, settled fraction at the strobe, dc sweeps of the array
+    held_text = passes.simulate(folder, "held", "gruvane linearity, held samples and array sweeps",
+                                [(ROOT / "benches/linearity_hold.sp").read_text()])
+    start_error = bias_start(held_text, "held")
+    path = folder / "held.dat"
+    table = read_table(path)
+    times = column(table, "time", path)
+    strobes, _ = strobe_edges(table, times, HELD_STROBES, path)
+    xp = sample(times, column(table, "v(xp)", path), strobes - READ_LEAD, "xp")
+    xn = sample(times, column(table, "v(xn)", path), strobes - READ_LEAD, "xn")
     held = xp - xn
     span = held[PLUS] - held[MINUS]
     if span <= 0:
-        raise MeasureError(f"{tran_path}: held span {span:.4g} V is not positive")
+        raise MeasureError(f"{path}: held span {span:.4g} V is not positive")
     common_mode = float((xp[PROBE] + xn[PROBE]) / 2)
 
-    # gain at the strobe against the dc gain, around mid-scale
     probe_path = folder / "probe.dat"
     probe = read_table(probe_path)
-    x_probe = column(probe, "v-sweep", probe_path)
-    dc = [column(probe, name, probe_path) for name in PROBED]
-    at_strobe = [sample(times, column(tran, name, tran_path), [strobes[PROBE]], name)[0] for name in PROBED]
-    settled = settled_fraction(at_strobe, held[PROBE], x_probe, dc)
-
-    offsets = comparator_offsets(tran, times, strobes[HELD_STROBES:], threshold, tran_path)
+    at_strobe = [sample(times, column(table, name, path), [strobes[PROBE]], name)[0] for name in PROBED]
+    settled = settled_fraction(at_strobe, held[PROBE], column(probe, "v-sweep", probe_path),
+                               [column(probe, name, probe_path) for name in PROBED])
 
     sweep_path = folder / "sweep.dat"
     sweep = read_table(sweep_path)
@@ -101,6 +119,13 @@ def main():
     lsb = ladder / 16
     outputs = np.array([column(sweep, f"d{j}", sweep_path) for j in range(1, TRANSITIONS + 1)])
 
+    # second pass: the comparators alone, at the array's output common mode
+    search_text = passes.simulate(folder, "search", "gruvane linearity, comparator offset search",
+                                  [(ROOT / "benches/linearity_search.sp").read_text()],
+                                  [("cmout", logged(held_text, "cm_out_v"))])
+    start_error = max(start_error, bias_start(search_text, "search"))
+    offsets = comparator_offsets(folder)
+
     levels, gains = transition_levels(x, outputs, offsets, settled)
     figures = summary(levels, lsb)
 
@@ -115,11 +140,12 @@ def main():
     print(f"preamp_gain = {gains[15]:.3f}")
     print(f"settled_fraction = {settled:.4f}")
     print(f"comparator_offset_peak_mv = {np.max(np.abs(offsets)) * 1e3:.2f}")
+    print(f"bias_start_error_pct = {100 * start_error:.4f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except MeasureError as error:
-        print(f"linearity_post: {error}", file=sys.stderr)
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"linearity: {error}", file=sys.stderr)
         sys.exit(1)
