@@ -2,9 +2,9 @@
 * falling edges, with the comparators on the array, then the array's dc sweeps
 .param period=4n tedge0=2n vcm_in=0.75 probe=62.5m
 
-* klu and reltol 1e-3 for the transient, which sets held levels and settling only; the dc sweeps
-* that place the transitions run at reltol 1e-4
-.option klu reltol=1e-3
+* klu: about half the run time of the sparse solver on this deck, with the same tolerances; at
+* reltol 1e-3 the transient stopped on a time step too small at fast_hot
+.option klu
 
 * the extracted array leaves a floating body node at every resistor unit, which the netlist ties
 * down through 1e15 ohm only; 1e12 ohm from every node keeps the matrix well conditioned
@@ -195,7 +195,6 @@ set vtop = "$&vtop"
 set vbot = "$&vbot"
 
 * outputs around mid-scale with the ladder of the transient, for the settled fraction
-option reltol=1e-4
 alter vcmf dc = $cm_held
 alter rthp = 1e12
 alter rthn = 1e12

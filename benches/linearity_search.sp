@@ -5,6 +5,10 @@
 
 .option klu
 
+* 1e12 ohm from every node gives the latches a dc path, without which the operating point of one
+* mismatch draw at slow_cold failed on a singular matrix in the clock block
+.option rshunt=1e12
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 xbias pbias nbias vdd vss gruvane_bias
