@@ -62,6 +62,12 @@ raising it again (``xtrtol``) makes the Icarus shim stop on a time reversal, so 
 The converting runs use the KLU solver and ``reltol=1e-3``. The staircase is now a bench of its own
 (``codes``), which runs beside the sine record at typical, so the longest run is 171 ns.
 
+On the extracted array a converting run did not finish in 30 minutes at typical. Signoff ties the
+floating body node of each extracted resistor unit to ground through 1e15 ohm, and with 486 units
+the solver crawled; ``.option rshunt=1e12`` in every deck that holds the array (1 pA per volt, far
+below any current that matters here) brought ``convert`` to 23 to 28 minutes a corner with eight
+benches sharing eight cores. That is still more than a third of the 60-minute limit set for it.
+
 Sampling delay before the edge
 ------------------------------
 

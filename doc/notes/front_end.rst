@@ -75,7 +75,11 @@ Array settling at the strobe
    2          loads 0.5 um wide, pairs 6/0.4 um                                    0.72       0.42       not run
    3          13 kohm loads at 23 uA, strobe 0.4 ns later                          0.80       0.50       0.93
    4          17.3 kohm loads at 17 uA, strobe 0.4 ns later                        0.84       0.55       0.92
+   final      as 4 with the strobe 0.1 ns earlier, extracted array                 0.71       0.35       0.80
    =========  ===================================================================  =========  =========  =========
+
+   The last line comes from the clean-clone run of commit 2249c28; the extracted wiring adds to every
+   output node, and the strobe gave back 0.1 ns for the decision margin at slow_cold.
 
    Attempt 3 pushed the pair current to 1.9 uA/um, and at slow_cold the tails left saturation: the
    mid-scale DC gain fell from 1.5 to 0.5, so it was not kept. At slow_cold the outputs first move away
