@@ -58,10 +58,12 @@ def characterise(folder, vdd):
     text = simulate(folder, "hold", "convert_hold.sp")
     table = read_table(folder / "hold.txt")
     times = table["time"]
+    # the run ends on the next clock edge, which may or may not be counted
     edges = rising_edges(times, table["v(clk)"], vdd / 2)
     strobes = rising_edges(times, table["v(xadc.strobe)"], vdd / 2)
-    if edges.size != HOLD_EDGES or strobes.size != HOLD_EDGES:
+    if edges.size < HOLD_EDGES or strobes.size < HOLD_EDGES:
         raise MeasureError(f"hold pass: {edges.size} clock edges and {strobes.size} strobes, expected {HOLD_EDGES}")
+    edges, strobes = edges[:HOLD_EDGES], strobes[:HOLD_EDGES]
     xp = sample(times, table["v(xadc.xp)"], strobes - READ_LEAD, "xp")
     xn = sample(times, table["v(xadc.xn)"], strobes - READ_LEAD, "xn")
     held = xp - xn
