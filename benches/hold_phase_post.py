@@ -2,14 +2,11 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "measure"))
 
 from gruvane_measure import MeasureError  # noqa: E402
-from gruvane_measure.convert import rising_edges  # noqa: E402
-from gruvane_measure.hold import held_movement, last_change, sample, settled_fraction  # noqa: E402
-from gruvane_measure.wrdata import check_log, read_table  # noqa: E402
+from gruvane_measure.hold import held_movement, last_change, sample, settled_fraction, strobe_edges  # noqa: E402
+from gruvane_measure.wrdata import check_log, column, read_table  # noqa: E402
 
 TRANSITIONS = 31
 STROBES = 4
@@ -19,13 +16,6 @@ FULL_SCALE = (0, 2)
 NEAR_MIDDLE = (1, 3)
 OUTPUTS = ("d15", "d16", "d17")
 
-
-def column(table, name, path):
-    if name not in table:
-        raise MeasureError(f"{path}: no column {name}")
-    return table[name]
-
-
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or sys.argv[1])
     check_log(folder / "run.log")
@@ -34,15 +24,7 @@ def main():
     tran = read_table(tran_path)
     times = column(tran, "time", tran_path)
     held = column(tran, "v(xp)", tran_path) - column(tran, "v(xn)", tran_path)
-    strobe = column(tran, "v(strobe)", tran_path)
-    high = float(np.max(strobe))
-    if high < 0.5:
-        raise MeasureError(f"{tran_path}: the strobe never rises")
-    # a fast corner fits one more strobe into the run, after the last decision
-    strobes = rising_edges(times, strobe, high / 2)
-    if strobes.size < STROBES:
-        raise MeasureError(f"{tran_path}: {strobes.size} strobes, expected {STROBES}")
-    strobes = strobes[:STROBES]
+    strobes, threshold = strobe_edges(times, column(tran, "v(strobe)", tran_path), STROBES, tran_path)
     held_at = sample(times, held, strobes - READ_LEAD, "held sample")
     span = held_at[0] - held_at[2]
     if span <= 0:
@@ -61,7 +43,7 @@ def main():
     movements, latest = [], []
     for k in FULL_SCALE:
         stop = strobes[k + 1] if k + 1 < STROBES else times[-1]
-        changes = [last_change(times, column(tran, f"v(q{j})", tran_path), strobes[k], stop, high / 2, f"q{j}")
+        changes = [last_change(times, column(tran, f"v(q{j})", tran_path), strobes[k], stop, threshold, f"q{j}")
                    for j in range(1, TRANSITIONS + 1)]
         changes = [when for when in changes if when is not None]
         if not changes:
@@ -76,7 +58,6 @@ def main():
     print(f"held_movement_lsb = {max(movements):.4f}")
     print(f"latest_decision_ns = {max(latest) * 1e9:.4f}")
     print(f"held_lsb_mv = {lsb * 1e3:.3f}")
-
 
 if __name__ == "__main__":
     try:

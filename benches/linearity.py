@@ -11,10 +11,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
 
 from gruvane_measure import MeasureError  # noqa: E402
-from gruvane_measure.convert import rising_edges  # noqa: E402
-from gruvane_measure.hold import sample, settled_fraction  # noqa: E402
+from gruvane_measure.hold import sample, settled_fraction, strobe_edges  # noqa: E402
 from gruvane_measure.linearity import summary, transition_levels  # noqa: E402
-from gruvane_measure.wrdata import read_table  # noqa: E402
+from gruvane_measure.wrdata import column, read_table  # noqa: E402
 
 TRANSITIONS = 31
 FULLSCALE = 0.8
@@ -34,24 +33,6 @@ LATCHED = 3.4e-9
 OVERLAP_LIMIT = 0.5e-3
 
 
-def column(table, name, path):
-    if name not in table:
-        raise MeasureError(f"{path}: no column {name}")
-    return table[name]
-
-
-def strobe_edges(table, times, count, path):
-    strobe = column(table, "v(strobe)", path)
-    threshold = 0.5 * float(np.max(strobe))
-    if threshold <= 0.25:
-        raise MeasureError(f"{path}: the strobe never rises")
-    # a fast corner fits one more strobe into the run, after the last one read
-    edges = rising_edges(times, strobe, threshold)
-    if edges.size < count:
-        raise MeasureError(f"{path}: {edges.size} strobes, expected {count}")
-    return edges[:count], threshold
-
-
 def bias_start(text, name):
     error = abs(logged(text, "vref_first_v") / logged(text, "vref_op_v") - 1)
     if error > BIAS_START_LIMIT:
@@ -65,7 +46,7 @@ def comparator_offsets(folder):
     path = folder / "search.dat"
     table = read_table(path)
     times = column(table, "time", path)
-    strobes, threshold = strobe_edges(table, times, SEARCH_STROBES, path)
+    strobes, threshold = strobe_edges(times, column(table, "v(strobe)", path), SEARCH_STROBES, path)
     offsets = np.empty(TRANSITIONS)
     for j in range(1, TRANSITIONS + 1):
         inputs = sample(times, column(table, f"in{j}", path), strobes - READ_LEAD, f"in{j}")
@@ -90,7 +71,7 @@ def main():
     path = folder / "held.dat"
     table = read_table(path)
     times = column(table, "time", path)
-    strobes, _ = strobe_edges(table, times, HELD_STROBES, path)
+    strobes, _ = strobe_edges(times, column(table, "v(strobe)", path), HELD_STROBES, path)
     xp = sample(times, column(table, "v(xp)", path), strobes - READ_LEAD, "xp")
     xn = sample(times, column(table, "v(xn)", path), strobes - READ_LEAD, "xn")
     held = xp - xn

@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from gruvane_measure import MeasureError
-from gruvane_measure.hold import held_movement, last_change, sample, settled_fraction
+from gruvane_measure.hold import held_movement, last_change, sample, settled_fraction, strobe_edges
+from gruvane_measure.wrdata import column
 from gruvane_measure.linearity import transition_levels
 
 TIMES = np.linspace(0, 4e-9, 401)
@@ -72,3 +73,21 @@ def test_offsets_referred_through_the_settled_gain():
         transition_levels(x, outputs, offsets, settled=0.0)
     with pytest.raises(MeasureError, match="above the DC output"):
         transition_levels(x, outputs, offsets, settled=2.0)
+
+
+def test_strobe_edges_takes_the_first_count():
+    strobe = np.where((TIMES % 1e-9) > 0.5e-9, 1.2, 0.0)
+    edges, threshold = strobe_edges(TIMES, strobe, 2, "run")
+    assert threshold == pytest.approx(0.6)
+    assert edges == pytest.approx([0.505e-9, 1.505e-9], abs=1e-11)
+    with pytest.raises(MeasureError, match="4 strobes, expected 5"):
+        strobe_edges(TIMES, strobe, 5, "run")
+    with pytest.raises(MeasureError, match="never rises"):
+        strobe_edges(TIMES, np.zeros(TIMES.size), 1, "run")
+
+
+def test_column_names_a_missing_column():
+    table = {"time": TIMES}
+    assert column(table, "time", "run.dat") is TIMES
+    with pytest.raises(MeasureError, match="run.dat: no column v"):
+        column(table, "v", "run.dat")

@@ -1,6 +1,7 @@
 import numpy as np
 
 from . import MeasureError, as_number, as_vector
+from .convert import rising_edges
 
 
 def _waveform(times, wave, name):
@@ -71,3 +72,15 @@ def held_movement(times, held, start, stop):
     inside = (times > start) & (times < stop)
     values = np.concatenate([np.interp([start, stop], times, held), held[inside]])
     return float(np.max(np.abs(values - values[0])))
+
+
+def strobe_edges(times, strobe, count, path):
+    """The first count rising strobe edges and the half-height threshold; a fast corner may fit one more."""
+    times, strobe = _waveform(times, strobe, "strobe")
+    threshold = 0.5 * float(np.max(strobe))
+    if threshold <= 0.25:
+        raise MeasureError(f"{path}: the strobe never rises")
+    edges = rising_edges(times, strobe, threshold)
+    if edges.size < count:
+        raise MeasureError(f"{path}: {edges.size} strobes, expected {count}")
+    return edges[:count], threshold

@@ -46,6 +46,12 @@ def read_table(path):
     return {name: data[:, column] for column, name in enumerate(names)}
 
 
+def column(table, name, path):
+    if name not in table:
+        raise MeasureError(f"{path}: no column {name}")
+    return table[name]
+
+
 def check_log(path):
     text = _read_text(path, "ngspice log")
     if not text.strip():
