@@ -10,6 +10,10 @@
 * down through 1e15 ohm only; 1e12 ohm from every node keeps the matrix well conditioned
 .option rshunt=1e12
 
+* bias guess for every dc solution: at slow_cold one mismatch draw failed the operating point of the
+* first sweep on the nbias node, and converged from this guess
+.nodeset v(nbias)=0.33 v(pbias)=0.65
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 xbias pbias nbias vdd vss gruvane_bias

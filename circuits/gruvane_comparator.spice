@@ -6,27 +6,31 @@ xmsip strobe_b strobe vdd vdd sg13_lv_pmos w=6u l=0.13u
 xmsin strobe_b strobe vss vss sg13_lv_nmos w=3u l=0.13u
 
 * tail and input pair
-* 16/0.13 tail: the latch pmos and nmos thresholds take nearly all of 1.08 V at slow_cold, so the
-* tail is sized for the smallest drop rather than for a current
+* 8/0.13 tail: at 0.25 V input common mode a tail switch leaves the pair at a large overdrive and
+* a low gm/id, which refers the latch mismatch to the input almost unscaled; the narrower tail
+* lowers the overdrive and still decides 1 mV at slow_cold in about 0.95 ns
 * 16/0.25 pair: w l 4 um2, 1.6 mV sigma
 * the pair's n-well is on vdd, which keeps the pair off during reset
-xmtail tail strobe_b vdd vdd sg13_lv_pmos w=16u l=0.13u
+xmtail tail strobe_b vdd vdd sg13_lv_pmos w=8u l=0.13u
 xminp dn inp tail vdd sg13_lv_pmos w=16u l=0.25u
 xminn dp inn tail vdd sg13_lv_pmos w=16u l=0.25u
 
 * cross-coupled latch
-* 3/0.13 pmos with the n-well on its source to drop the body effect at 1.08 V
+* pmos n-wells on vdd: the body effect raises the voltage that dp and dn must reach before the latch
+* takes over, so the pair integrates longer and the latch mismatch counts less at the input
 * 2/0.25 nmos: lower threshold than at minimum length
-xmlpp outp outn dp dp sg13_lv_pmos w=3u l=0.13u
-xmlpn outn outp dn dn sg13_lv_pmos w=3u l=0.13u
+xmlpp outp outn dp vdd sg13_lv_pmos w=3u l=0.13u
+xmlpn outn outp dn vdd sg13_lv_pmos w=3u l=0.13u
 xmlnp outp outn vss vss sg13_lv_nmos w=2u l=0.25u
 xmlnn outn outp vss vss sg13_lv_nmos w=2u l=0.25u
 
 * reset to vss
-xmrdp dp strobe_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmrdn dn strobe_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmrop outp strobe_b vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmron outn strobe_b vss vss sg13_lv_nmos w=0.3u l=0.13u
+* 1/0.13: the falling pair drains couple into the array outputs, so the reset must be over before
+* the equalisers open; 0.3 um took 0.5 ns at slow_cold and left the last decision on the outputs
+xmrdp dp strobe_b vss vss sg13_lv_nmos w=1u l=0.13u
+xmrdn dn strobe_b vss vss sg13_lv_nmos w=1u l=0.13u
+xmrop outp strobe_b vss vss sg13_lv_nmos w=1u l=0.13u
+xmron outn strobe_b vss vss sg13_lv_nmos w=1u l=0.13u
 
 * output inverters
 * equal loads on both latch nodes whatever the stored state

@@ -60,16 +60,43 @@ side.
 Comparator
 ----------
 
-The comparator is a StrongARM latch with a PMOS input pair (16/0.25 um, n-well on vdd), a 16/0.13 um
-tail, NMOS reset of all four internal nodes, one inverter per latch node and a NAND SR latch, so
-``q`` moves one gate after the latch node. The strobe is inverted inside the cell by one 6/3 um
-inverter. The input-referred offset is 4.6 mV sigma at typical (48 offsets over three fixed seeds, a
-1 mV step per strobe behind 16 kohm, scratch offset deck on the schematic), against the 2 mV of the
-budget; the pair's 0.25 um length sets most of it, and a 16/0.13 um pair gave 7.2 mV on the same
-deck.
+The comparator is a StrongARM latch with a PMOS input pair (16/0.25 um, n-well on vdd), an
+8/0.13 um tail, NMOS reset devices of 1/0.13 um on all four internal nodes, one inverter per latch
+node and a NAND SR latch, so ``q`` moves one gate after the latch node. The latch PMOS devices have
+their n-wells on vdd. The strobe is inverted inside the cell by one 6/3 um inverter.
+
+The inputs sit about 0.25 V above vss, so a tail that acts as a plain switch gives the pair a large
+overdrive and little gain before the latch takes over, and the latch mismatch then reaches the input
+almost unscaled. The narrower tail lowers the overdrive, and the body effect on the latch PMOS
+raises the voltage that ``dp`` and ``dn`` must reach before the latch fires. The reset devices are
+sized so that the reset is over before the equalisers open (see the failures below).
 
 Design failures
 ---------------
+
+Comparator offset behind the array
+   The linearity testbench's offset search (31 comparators behind 16 kohm and 40 fF, on the
+   schematic at typical) gave 6.6 to 7.5 mV sigma over three seeds for the earlier comparator (16/0.13
+   tail, latch PMOS wells on their sources), which made the comparators the whole of ``dnl_peak`` and
+   ``inl_peak``: with the comparator offsets set to zero the same seeds gave 0.07 to 0.09 LSB of DNL.
+   Switching the mismatch off device by device in that deck (seed 1) left 4.2 mV without the latch,
+   7.0 mV without the input pair and no change without the resets and output stages, so the latch
+   set most of it. Without the 16 kohm source the offset was larger (9.5 mV), so the array's
+   impedance is not the cause. Latch devices twice as wide changed nothing (7.4 mV) and twice as
+   long were worse; a 32 um pair halved the offset but doubled the load on the array outputs and
+   broke the settling (0.35 at typical). The latch PMOS wells on vdd gave 5.8 mV and with the
+   8/0.13 tail 5.3 mV; a 4/0.13 tail gave 4.7 mV but took the slow_cold margin below 0.2 ns. With
+   the 8/0.13 tail the offset is 4.8 to 5.5 mV at typical and 3.2 to 4.2 mV at slow_cold (three
+   seeds on the schematic), of which the latch is still about 3.5 mV and the pair 2.6 mV.
+
+Slow reset kicking the array
+   With 0.3/0.13 um reset devices the pair drains took about 0.5 ns to fall after the strobe at
+   slow_cold, and their fall coupled through the input pair into the array outputs, which were pulled
+   about 0.4 V below their common mode and, carrying the last decision, moved away from the new
+   sample for about 0.5 ns after the equalisers opened. This was the slow_cold settling failure noted
+   in the front-end notes. 1 um reset devices finish the reset before the equalisers open and raised
+   the settled fraction at slow_cold from 0.54 to 0.73 (``hold_phase`` on the schematic); 2 um gave
+   no more and cost decision time.
 
 SR latch hysteresis
    The NOR latch loaded the two latch nodes by different amounts depending on the stored state,
@@ -83,14 +110,6 @@ Input kickback
    the pair off during reset and saved 10% of the decision time. The kickback remains and recovers
    with the preamplifier output time constant.
 
-Latch offset
-   The input pair enters triode early because its gates sit only 0.3 V above vss, so the pair gives
-   little gain before the latch fires. With a 10/0.13 tail the latch PMOS contributed 0.65 mV and the
-   latch NMOS 0.2 mV of input offset per mV of their own threshold error, for 4.6 mV in total. A
-   4/0.13 tail holds the pair nearer moderate inversion and brings the total to about 3.5 mV. Larger
-   latch devices moved the sensitivity from one pair to the other without lowering it. The 2 mV
-   budget is not met.
-
 Decision time at slow_cold
    At slow_cold the thresholds of the latch PMOS and NMOS add up to about 1.0 V against the 1.08 V
    supply less the tail and input pair, so the latch regenerates slowly near its trip point, and the
@@ -99,7 +118,8 @@ Decision time at slow_cold
    gave 1.07 ns, and a tail widened from 4/0.13 to 16/0.13 um gave 0.91 ns (``comparator`` bench on
    the schematic at slow_cold, which prints the decision with the margin that the
    ``decision_margin`` row judges). Wider tails, wider or shorter latch NMOS devices, longer latch
-   PMOS devices and lighter buffers were no faster.
+   PMOS devices and lighter buffers were no faster. The present 8/0.13 um tail with 1 um resets
+   takes 0.95 ns, traded for offset.
 
 Memory of unreset nodes
    Leaving ``dp`` and ``dn`` unreset saved about 0.15 ns at slow_cold, but their residual charge
@@ -120,8 +140,14 @@ Kickback into the held sample
    input left a memory in the next hold; a 7 to 12 fF capacitor from each input to the inverted
    strobe brought the movement to 0.3 to 0.5 held LSB at the cost of input capacitance and settling,
    and an 8/0.25 um pair with it met 0.25 at two corners but doubled the offset to 8.9 mV. None was
-   kept. The fix lies in the array: a cascode above the preamplifier pairs, or a lower output
-   resistance, to shield the hold nodes from the outputs.
+   kept. Two array-side attempts followed, on the present comparator (``hold_phase`` on the
+   schematic, typical and fast_hot, against 0.65 and 1.51 held LSB without them): PMOS dummies of
+   half the pair width, gate on each input and both ends on the opposite output, to cancel the pairs'
+   gate-drain coupling, gave 0.81 and 1.71; 12/0.13 um PMOS cascodes between the pairs and the loads,
+   gates on vss, gave 0.96 and 1.68. At fast_hot a full-scale sample puts one comparator input near
+   0.07 V, whose device then forms a channel of 1.2 V overdrive at the strobe and lifts that array
+   output by 0.55 V against 0.22 V on the other side, and the hold nodes follow by 60 and 34 mV. The
+   row stays open.
 
 Detector pull-up from pbias
    A detector pull-up of L = 0.13 um on ``pbias`` never turned on, because ``pbias`` is set for

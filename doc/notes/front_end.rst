@@ -75,18 +75,46 @@ Array settling at the strobe
    2          loads 0.5 um wide, pairs 6/0.4 um                                    0.72       0.42       not run
    3          13 kohm loads at 23 uA, strobe 0.4 ns later                          0.80       0.50       0.93
    4          17.3 kohm loads at 17 uA, strobe 0.4 ns later                        0.84       0.55       0.92
-   final      as 4 with the strobe 0.1 ns earlier, extracted array                 0.71       0.35       0.80
+   5          as 4 with the comparator resets of 1 um and its 8/0.13 um tail       0.84       0.73       0.91
    =========  ===================================================================  =========  =========  =========
 
-   The last line comes from the clean-clone run of commit 2249c28; the extracted wiring adds to every
-   output node, and the strobe gave back 0.1 ns for the decision margin at slow_cold.
-
    Attempt 3 pushed the pair current to 1.9 uA/um, and at slow_cold the tails left saturation: the
-   mid-scale DC gain fell from 1.5 to 0.5, so it was not kept. At slow_cold the outputs first move away
-   from the new sample for about 0.3 ns after the equalisers open, and only then settle towards it.
-   Removing the T/H reset left the settled fraction there at 0.547, and tying the pairs' wells to vdd
-   instead of their sources raised it only to 0.58 (scratch runs on attempt 4), so neither the reset
-   nor the well capacitance is the main cause. The row stays open with the best figure of attempt 4.
+   mid-scale DC gain fell from 1.5 to 0.5, so it was not kept. Up to attempt 4 the outputs at
+   slow_cold first moved away from the new sample for about 0.5 ns after the equalisers opened. The
+   cause was the comparators' slow reset (see the bias and timing notes), which attempt 5 removed.
+   At slow_cold the pair sources still slew for about 0.8 ns after the track-and-hold reset, and the
+   drawn array adds about 13 fF of wiring to every preamplifier output (extraction of the drawn
+   array), so the extracted figures are lower than these. Three further changes were tried on top of
+   attempt 5 and not kept: pair n-wells on vdd (0.76 at slow_cold, but the held sample moved by 0.32
+   held LSB there), an equaliser pulse shortened by removing its load gate (0.85 and 0.74 at typical
+   and slow_cold), and one shortened further with 0.3 um inverters, which released the outputs before
+   the resets ended and gave -0.11 at slow_cold. The row stays open.
+
+Transition errors
+   With the comparator offsets set to zero, the linearity testbench's own seeds gave 0.07 to 0.09 LSB
+   of DNL at typical on the schematic, so the comparators, referred through the array's gain at the
+   strobe, set ``dnl_peak`` and ``inl_peak``. The attempts, from ``linearity`` runs with three seeds
+   on the schematic unless stated:
+
+   =========  ===================================================================  ===========================
+   Attempt    Change                                                               DNL peak over the seeds
+   =========  ===================================================================  ===========================
+   0          comparator of the first extracted sign-off run                       0.63 to 0.94 typical, 0.78
+                                                                                   and 0.94 slow_cold (two
+                                                                                   seeds, one failed its DC
+                                                                                   sweep)
+   1          comparator tail 8/0.13 um, latch PMOS wells on vdd                   0.47 to 0.63 typical
+   2          as 1 with 1 um comparator resets                                     0.48 to 0.61 slow_cold
+   3          as 2 with pairs of 7/0.4 um and interface pairs of 9.9/0.566 um      0.59 and 0.42 slow_cold
+                                                                                   (two seeds; 0.61 and 0.48
+                                                                                   for attempt 2)
+   =========  ===================================================================  ===========================
+
+   Attempt 3 raised the mid-scale DC gain by 5% and lowered the settled fraction by 2.5%, and the
+   input capacitance rose from 280 to 320 fF at fast_hot (``cin`` on the schematic), so it was not
+   kept. A comparator tail of 6/0.13 um lowered the offset by a further 5% and left 0.22 ns of
+   decision margin at slow_cold, and was not kept either. The extracted figures of attempt 2 are in
+   the README.
 
 Headroom at the top edge
    At ff, 70 C, 1.08 V the held common mode is 0.39 V, and the top tap near 0.56 V, which leaves the
