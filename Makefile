@@ -9,12 +9,17 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: rtl layout
 
-# encoder image for d_cosim (simulation="ivlng"), loaded by libvvp inside ngspice
+# encoder image for d_cosim (simulation="ivlng"), which the cosimulation smoke deck loads into ngspice
 build/rtl/gruvane_encoder_cosim.vvp: rtl/gruvane_encoder_cosim.sv rtl/gruvane_encoder.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -s gruvane_encoder_cosim -o $@ $^
 
-rtl: build/rtl/gruvane_encoder_cosim.vvp
+# encoder replay of the thermometer words that convert reads at each clk_enc edge
+build/rtl/encoder_replay.vvp: benches/encoder_replay.sv rtl/gruvane_encoder.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s encoder_replay -o $@ $^
+
+rtl: build/rtl/gruvane_encoder_cosim.vvp build/rtl/encoder_replay.vvp
 
 # the drawn preamplifier array, built and never committed
 build/gds/gruvane_array.gds: layout/gruvane_array.py

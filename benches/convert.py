@@ -1,4 +1,6 @@
 import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -17,6 +19,8 @@ from gruvane_measure.hold import sample  # noqa: E402
 from gruvane_measure.wrdata import read_table  # noqa: E402
 
 SETTLE, RECORD, LATENCY, CYCLES = 8, 32, 2, 3
+# every sample starts from the equalisers' and the T/H's reset, so the stair needs only three cycles before it
+STAIR_SETTLE = 3
 CODES = 32
 FULLSCALE = 0.8
 
@@ -26,7 +30,8 @@ HOLD_EDGES = len(HOLD_LEVELS)
 HOLD_RAMP_SLOPE = 0.1e9
 READ_LEAD = 50e-12
 OFFSET_LIMIT = 2e-3
-ENCODER = ROOT / "build/rtl/gruvane_encoder_cosim.vvp"
+ENCODER = ROOT / "build/rtl/encoder_replay.vvp"
+CODE_DELAY = 10e-12
 
 
 def simulate(folder, name, body, params=()):
@@ -51,6 +56,50 @@ def latest_latch(times, table, edges, period, vdd, first, count):
     if latest is None:
         raise MeasureError("no comparator output changed in the whole record")
     return latest
+
+
+def encoder_words(times, table, vdd, release):
+    """Reset and thermometer word at each rising edge of clk_enc, as the encoder's first register takes them."""
+    edges = rising_edges(times, table["v(clk_enc)"], vdd / 2)
+    therm = np.array([np.interp(edges, times, table[f"therm{j}"]) >= vdd / 2 for j in range(CODES - 1)])
+    reset = edges < release
+    if not reset[0]:
+        raise MeasureError(f"first clk_enc edge at {edges[0] * 1e9:.3f} ns, after the reset release")
+    return edges, reset, therm
+
+
+def replay(folder, reset, therm):
+    """Codes of the encoder RTL clocked once per word under Icarus."""
+    vvp = shutil.which("vvp")
+    if vvp is None:
+        raise MeasureError("vvp is not on the path")
+    words = folder / "encoder_words.txt"
+    lines = [str(reset.size)]
+    for low, word in zip(reset, therm.T):
+        lines.append(("0 " if low else "1 ") + "".join("1" if bit else "0" for bit in word[::-1]))
+    words.write_text("\n".join(lines) + "\n")
+
+    log = folder / "encoder.log"
+    done = subprocess.run([vvp, "-n", str(ENCODER), f"+words={words.name}"], cwd=folder, capture_output=True,
+                          text=True)
+    log.write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise MeasureError(f"encoder replay: vvp exit code {done.returncode}, see {log}")
+    codes = []
+    for number, line in enumerate(done.stdout.splitlines(), start=1):
+        if len(line) != 5 or set(line) - set("01"):
+            raise MeasureError(f"encoder replay: line {number} '{line}' is not a code, see {log}")
+        codes.append(int(line, 2))
+    if len(codes) != reset.size:
+        raise MeasureError(f"encoder replay: {len(codes)} codes for {reset.size} words, see {log}")
+    return np.array(codes)
+
+
+def code_bits(times, edges, codes):
+    """Code bits as steps on the simulation time axis, reset to 0 before the first edge."""
+    index = np.searchsorted(edges + CODE_DELAY, times, side="right")
+    steps = np.concatenate(([0], codes))[index]
+    return [((steps >> bit) & 1).astype(float) for bit in range(5)]
 
 
 def characterise(folder, vdd):
@@ -100,23 +149,28 @@ def main():
     span = held["gain"] * FULLSCALE
     top, bottom, lsb = held["common"] + span / 4, held["common"] - span / 4, span / 32
 
-    # second pass: the converting run with the encoder
-    link = folder / "encoder.vvp"
-    link.unlink(missing_ok=True)
-    link.symlink_to(ENCODER)
+    # second pass: the converting run
+    settle = STAIR_SETTLE if mode == "codes" else SETTLE
     stair = CODES if mode == "codes" else 0
     record = 0 if mode == "codes" else RECORD
     params = [("vrt", top), ("vrb", bottom), ("thdelay", held["delay"]), ("thgain", held["gain"]),
-              ("thoffset", held["offset"]), ("lsbheld", lsb), ("nstair", stair), ("nrecord", record)]
+              ("thoffset", held["offset"]), ("lsbheld", lsb), ("nsettle", settle), ("nstair", stair),
+              ("nrecord", record)]
     run = simulate(folder, "run", "convert.sp", params)
 
     table = read_table(folder / "convert.txt")
     times = table["time"]
-    bits = [table[f"v(code{bit})"] for bit in range(5)]
     edges = rising_edges(times, table["v(clk)"], vdd / 2)
     period = float(np.median(np.diff(edges)))
-    if edges.size < SETTLE + record + stair + LATENCY + 1:
+    if edges.size < settle + record + stair + LATENCY + 1:
         raise MeasureError(f"{edges.size} clock edges, too few for the record")
+
+    # encoder on the thermometer words taken at each clk_enc edge
+    release = logged(run, "reset_release_ns") * 1e-9
+    encoder_edges, reset, therm = encoder_words(times, table, vdd, release)
+    if encoder_edges.size != edges.size:
+        raise MeasureError(f"{encoder_edges.size} clk_enc edges against {edges.size} clock edges")
+    bits = code_bits(times, encoder_edges, replay(folder, reset, therm))
 
     if mode == "sine":
         def vin_at(instants):
@@ -134,7 +188,7 @@ def main():
         print(f"power_mw = {logged(run, 'power_mw'):.4f}")
         print(f"nbias_ripple_mv = {logged(run, 'nbias_ripple_mv'):.4f}")
     else:
-        centres = read_codes(times, bits, edges[SETTLE:SETTLE + stair] + (LATENCY + 0.5) * period)
+        centres = read_codes(times, bits, edges[settle:settle + stair] + (LATENCY + 0.5) * period)
         check = code_check(centres, np.arange(CODES))
         print("staircase codes:", " ".join(str(code) for code in centres))
         print(f"centre_code_error_lsb = {check['code_error_lsb']}")
@@ -149,7 +203,7 @@ def main():
     print(f"ladder_top_v = {top:.6f}")
     print(f"ladder_bottom_v = {bottom:.6f}")
     print(f"strobe_delay_ns = {logged(run, 'strobe_delay_ns'):.4f}")
-    print(f"latest_latch_ns = {latest_latch(times, table, edges, period, vdd, SETTLE, record + stair) * 1e9:.4f}")
+    print(f"latest_latch_ns = {latest_latch(times, table, edges, period, vdd, settle, record + stair) * 1e9:.4f}")
     print(f"bias_start_error_pct = {100 * abs(logged(run, 'vref_first_v') / held['vref_op'] - 1):.4f}")
 
 

@@ -15,25 +15,25 @@ Figures
 Crossing          Bias loop    Start-up    T/H memory    Decision     Settled     Held         cin        Edge INL
                   (dB)         (us)        (held LSB)    margin (ns)  fraction    movement     (fF)       (LSB)
 ================  ===========  ==========  ============  ===========  ==========  ===========  =========  ==========
-ss, 70 C, 1.08 V  -7.8         0.19        0.115         0.50         0.60        0.20         235        0.036
-ff, 70 C, 1.08 V  -8.0         0.12        0.047         0.91         0.85        0.57         258        0.034
-ff, 0 C, 1.32 V   -8.2         0.15        0.023         0.76         0.93        1.52         251        not run
-ss, 0 C, 1.32 V   -8.0         0.20        0.069         0.42         0.85        0.80         226        not run
-tt, passives wcs  -8.1         0.17        0.084         0.57         0.82        0.71         236        not run
-tt, passives bcs  -7.9         0.17        0.041         0.78         0.87        0.66         247        not run
+ss, 70 C, 1.08 V  -7.8         0.19        0.115         0.52         0.69        0.20         235        0.036
+ff, 70 C, 1.08 V  -8.0         0.12        0.047         0.93         0.84        0.56         258        0.034
+ff, 0 C, 1.32 V   -8.2         0.15        0.023         0.83         0.93        1.49         251        not run
+ss, 0 C, 1.32 V   -8.0         0.20        0.069         0.51         0.84        0.76         226        not run
+tt, passives wcs  -8.1         0.17        0.084         0.64         0.82        0.66         236        not run
+tt, passives bcs  -7.9         0.17        0.041         0.83         0.86        0.61         247        not run
 limit             -3           2           0.25          0.2          0.85        0.25         350        0.3
 ================  ===========  ==========  ============  ===========  ==========  ===========  =========  ==========
 
 Sources: ``bias_loop``, ``startup`` and ``th_step`` on the schematic, in a scratch configuration
 holding these six corners; ``comparator`` and ``hold_phase`` on the schematic, in the same kind of
-configuration; ``cin`` on the extracted array; the edge INL from the one-pass linearity deck without
+configuration, rerun with the comparator of commit 0d5f22a (8/0.13 um tail, 1 um resets); ``cin`` on the extracted array; the edge INL from the one-pass linearity deck without
 mismatch on the schematic, before the offset search became a pass of its own.
 
 What failed and what was mended
 -------------------------------
 
 The start-up and loop gain testbenches chose their design current from the supply voltage, so at
-ss, 70 C, 1.08 V they would have rejected a working core whose reference current (9.8 uA) lies
+ss, 70 C, 1.08 V they would have rejected a working core 0.52         0.69        0.20
 between the slow_cold and typical values. Both now judge the conducting state from the resistor's
 drop in thermal voltages at the simulated temperature (bias and timing notes), and they pass at every
 crossing.
@@ -41,7 +41,7 @@ crossing.
 The top edge at ff, 70 C, 1.08 V (design review, finding 21) kept its outermost transitions within
 0.04 LSB, and the held common mode there is 0.39 V, so nothing was changed for it.
 
-The settled fraction misses at ss, 70 C, 1.08 V and with worst-case passives, and the held movement
-misses at every crossing but the slow, hot one. Both rows miss at the locked corners as well, for the
+The settled fraction misses at ss, 70 C, 1.08 V, ss, 0 C, 1.32 V, ff, 70 C, 1.08 V and with
+worst-case passives, and the held movement misses at every crossing but the slow, hot one. Both rows miss at the locked corners as well, for the
 causes given in the front-end and bias and timing notes, and they stand in the pending list; the
 crossings add no case of their own to them. Every other figure holds at every crossing.

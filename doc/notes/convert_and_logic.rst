@@ -6,9 +6,12 @@ that runs two ngspice passes over the whole converter. The first holds +fs/2, -f
 -fs/2 repeated, +fs/2 after a step, +fs/4, -fs/4 and 0, reads each held level 50 ps before its
 strobe, fits the held gain and offset over all seven, takes the sampling delay from a 0.1 V/ns ramp
 through zero, and fails where the fitted offset exceeds 2 mV, since the run has no mismatch. The
-second sets the ladder from that fit and converts the 23.4375 MHz sine with the encoder under
-``d_cosim``. ``codes`` runs the same first pass and then the staircase through all 32 code centres,
-at typical only, beside the sine record.
+second sets the ladder from that fit and converts the 23.4375 MHz sine. The thermometer outputs are
+read against vdd/2 at every rising edge of ``clk_enc``, as the encoder's input register takes them,
+and the encoder RTL is clocked once per word under Icarus (``benches/encoder_replay.sv``), with
+``rst_n`` low until the deck's release time. Its codes take effect 10 ps after their ``clk_enc``
+edge. ``codes`` runs the same first pass and then, after three settling cycles, the staircase through
+all 32 code centres, at typical only, beside the sine record.
 
 ``linearity`` is a command with two passes as well. The first holds +fs, -fs and +2.5 LSB with the
 comparators on the array, takes the ladder and common mode from the held levels, measures the
@@ -31,7 +34,8 @@ One Icarus run per ngspice process
 The first convert testbench was one deck that measured the held levels in a short transient,
 changed the ladder with ``alterparam`` and ``reset``, and ran the converting transient. The second
 analysis stopped with "This VVP simulation has already run and can not be reused": the encoder's
-Icarus image under ``d_cosim`` runs once in an ngspice process. The testbench is now a command that
+Icarus image under ``d_cosim`` runs once in an ngspice process (the encoder has since left the
+transient, see the run time below). The testbench is now a command that
 runs two ngspice processes on the same cells, netlist and corner header. The first has no encoder
 and measures the T/H's held span, common mode, gain, offset and sampling delay. The second sets the
 ladder from them and converts with the encoder. The bias reference of the second run's first time
@@ -67,6 +71,15 @@ floating body node of each extracted resistor unit to ground through 1e15 ohm, a
 the solver crawled; ``.option rshunt=1e12`` in every deck that holds the array (1 pA per volt, far
 below any current that matters here) brought ``convert`` to 23 to 28 minutes a corner with eight
 benches sharing eight cores. That is still more than a third of the 60-minute limit set for it.
+
+The encoder under ``d_cosim`` turned out to cost most of the rest: ngspice reduces ``trtol`` to 1
+for XSPICE devices, and a 42 ns run of the extracted converter took 3723 time points with the encoder
+against 2149 without (339 s against 193 s, typical). The converting run now has no XSPICE device,
+and the encoder replays the thermometer words after it, which gives the same codes as ``d_cosim`` at
+every edge of a convert and a codes run. At the default ``trtol`` of 7 one record sample 1 mV above
+the top threshold converted to 30 instead of 31 at typical, so the converting run sets ``trtol=3``,
+which gives the codes of ``trtol=1``. On the schematic at typical, with the machine shared, a
+``convert`` run took 11 minutes against 18 with ``d_cosim``, and a ``codes`` run 10 against 18.
 
 Sampling delay before the edge
 ------------------------------

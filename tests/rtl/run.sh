@@ -50,5 +50,42 @@ else
   failed=$((failed + 1))
 fi
 
+# encoder replay of convert, on known words and on a word file one word short
+log=$build/encoder_replay.log
+words=$build/encoder_replay_words.txt
+short=$build/encoder_replay_short.txt
+cat > "$words" <<'EOF'
+6
+0 1111111111111111111111111111111
+1 0000000000000000000000000000111
+1 1111111111111111111111111111111
+1 0000000000000000100000000001111
+1 0000000000000000000000000000000
+1 0000000000000000000000000000000
+EOF
+{ echo 7; tail -n +2 "$words"; } > "$short"
+expected="00000 00000 00011 11111 00100 00000"
+if iverilog -g2012 -Wall -s encoder_replay -o "$build/encoder_replay.vvp" benches/encoder_replay.sv \
+    rtl/gruvane_encoder.sv > "$log" 2>&1 \
+    && vvp -n "$build/encoder_replay.vvp" "+words=$words" > "$build/encoder_replay.out" 2>> "$log"; then
+  codes=$(tr '\n' ' ' < "$build/encoder_replay.out" | sed 's/ $//')
+  if [ "$codes" = "$expected" ]; then
+    passed=$((passed + 1))
+    echo "encoder replay: 6 codes right"
+  else
+    failed=$((failed + 1))
+    echo "encoder replay: codes $codes, expected $expected"
+  fi
+  if vvp -n "$build/encoder_replay.vvp" "+words=$short" >> "$log" 2>&1; then
+    failed=$((failed + 1))
+    echo "encoder replay: a short word file passed"
+  else
+    passed=$((passed + 1))
+  fi
+else
+  echo "encoder replay: build or run failed, see $log"
+  failed=$((failed + 1))
+fi
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]

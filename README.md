@@ -122,9 +122,9 @@ yet, which CI prints.
 | Folder | Contents |
 |---|---|
 | circuits | one subcircuit a file; `gruvane_adc.spice` is the top netlist that the testbenches include |
-| benches | ngspice testbenches and the commands that run two-pass benches |
+| benches | ngspice testbenches, the commands that run two-pass benches, the encoder replay of `convert` |
 | layout | the array's klayout.db script and the script that draws its picture |
-| rtl | encoder and its cosimulation wrapper for ngspice's d_cosim |
+| rtl | encoder and its cosimulation wrapper for ngspice's d_cosim (smoke deck only) |
 | measure | transition levels, INL and DNL, settling, coherent FFT and code checks (Python, numpy) |
 | tests | measurement tests, the encoder testbench, cosimulation smoke deck, planted faults |
 | signoff | the configurations, the copy of the locked limits and the pending list |
