@@ -185,15 +185,16 @@ The first cut was then reworked so that every step of the hold phase has a row o
        within 0.35 ns of the strobe
      - high
      - not fixed; neutralising devices, a keeper on the tail node, cancelling capacitors and a
-       smaller pair were tried in the comparator, and none met the row without doubling the offset
-       or the input capacitance (bias and timing notes); the remaining fix lies in the array
+       smaller pair were tried in the comparator, and neutralising dummies and cascodes in the
+       preamplifiers, and none met the row without doubling the offset or the input capacitance
+       (bias and timing notes)
      - ``held_movement`` row (``hold_phase``), open in the pending list
    * - 18
      - The comparator cannot decide within the hold at slow_cold, and the latest latch lands after
        ``trk`` closes the equalisers
      - high
-     - hold stretched by about 0.4 ns past the falling edge, comparator tail 16/0.13 um and a NAND SR
-       latch one gate after the latch node
+     - hold stretched by about 0.4 ns past the falling edge, a NAND SR latch one gate after the latch
+       node; the comparator tail is now 8/0.13 um, traded for offset, with 0.2 ns of margin kept
      - ``decision_margin`` and ``decision_errors`` rows (``comparator``) at every corner and at the
        six crossings
    * - 19
@@ -201,9 +202,10 @@ The first cut was then reworked so that every step of the hold phase has a row o
        by too large a gain
      - high
      - equaliser pulse at the start of track, every output equalised, narrower and lower load
-       resistors, strobe 0.4 ns later; ``linearity`` refers each offset through the DC gain times the
-       settled fraction that it measures at the strobe on its own clock block
-     - ``settled_fraction`` row (``hold_phase``), open at slow_cold; ``dnl_peak`` and ``inl_peak``
+       resistors, strobe 0.4 ns later, comparator resets fast enough to end before the equalisers
+       open; ``linearity`` refers each offset through the DC gain times the settled fraction that it
+       measures at the strobe on its own clock block
+     - ``settled_fraction`` row (``hold_phase``), open; ``dnl_peak`` and ``inl_peak``
    * - 20
      - Input capacitance has no room for the drawn wiring: 372 fF at fast_hot at the held common mode
      - high

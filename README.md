@@ -30,66 +30,65 @@ every bench that includes it simulates its extracted netlist.
 
 ## Results
 
-All figures below come from the clean-clone `.ci/run` of commit 2249c28 on 2026-12-20 (HOME
-empty, 8 cores), with the drawn array simulated as extracted (capacitance only) and every other
-block as schematic, except where a row names another run. Mismatch rows take the worst of ten fixed
-seeds at each corner. Rows marked open stand in `signoff/pending`.
+Every figure below comes from the clean-clone `.ci/run` of commit a1a8213 on 2026-12-20 (HOME
+empty, 8 cores), except where a row names another run. In that run the drawn array is simulated as
+extracted (capacitance only) wherever a bench includes it, and every other block as schematic; the
+View column says which. Mismatch rows take the worst of ten fixed seeds at each corner. Rows marked
+open stand in `signoff/pending`.
 
-| Row | Limit | typical | slow_cold | fast_hot | State |
-|---|---|---|---|---|---|
-| dnl_peak (10 seeds) | <= 0.7 LSB | 1.15 | 1.51 (9 seeds) | 1.19 | open |
-| inl_peak (10 seeds) | <= 0.6 LSB | 0.88 | 1.39 (9 seeds) | 0.91 | open |
-| inl_edge (no mismatch) | <= 0.3 LSB | 0.023 | 0.035 | 0.017 (1) | met |
-| sfdr, 23.44 MHz | >= 30 dBc | 38.7 | 38.1 | 39.0 | met |
-| function_typical | <= 1 LSB | 1 | | | met |
-| function | <= 1 LSB | 1 | 1 | 1 | met |
-| cin, per side | <= 350 fF | 241 | 220 | 264 | met |
-| power | <= 12 mW | 3.63 | | | met |
-| bias_loop | <= -3 dB | -8.0 | -7.7 | -8.2 | met |
-| bias_startup | <= 2 us | 0.17 | 0.23 | 0.10 | met |
-| function_codes (project) | 0 codes | 0 | | | met |
-| th_memory (project) | <= 0.25 LSB | 0.068 | 0.148 | 0.008 | met |
-| settled_fraction (project) | >= 0.85 | 0.71 | 0.35 | 0.80 | open |
-| decision_margin (project) | >= 0.2 ns | 0.78 | 0.28 | 0.99 | met |
-| decision_errors (project) | 0 | 0 | 0 | 0 | met |
-| held_movement (project) | <= 0.25 LSB | 0.78 | 0.11 | 1.56 | open |
+| Row | Limit | View | typical | slow_cold | fast_hot | State |
+|---|---|---|---|---|---|---|
+| dnl_peak (10 seeds) | <= 0.7 LSB | extracted array | 0.76 | 0.93 | 0.85 | open |
+| inl_peak (10 seeds) | <= 0.6 LSB | extracted array | 0.59 | 0.73 | 0.72 | open |
+| inl_edge (no mismatch) | <= 0.3 LSB | extracted array | 0.027 | 0.035 | 0.020 | met |
+| sfdr, 23.44 MHz | >= 30 dBc | extracted array | 36.5 | 34.3 | 39.0 | met |
+| function_typical | <= 1 LSB | extracted array | 1 | | | met |
+| function | <= 1 LSB | extracted array | 1 | 1 | 1 | met |
+| cin, per side | <= 350 fF | extracted array | 241 | 220 | 264 | met |
+| power | <= 12 mW | extracted array | 3.52 | | | met |
+| bias_loop | <= -3 dB | schematic | -8.0 | -7.7 | -8.2 | met |
+| bias_startup | <= 2 us | schematic | 0.17 | 0.23 | 0.10 | met |
+| function_codes (project) | 0 codes | extracted array | 0 | | | met |
+| th_memory (project) | <= 0.25 LSB | extracted array | 0.068 | 0.148 | 0.008 | met |
+| settled_fraction (project) | >= 0.85 | extracted array | 0.72 | 0.59 | 0.80 | open |
+| decision_margin (project) | >= 0.2 ns | extracted array | 0.73 | 0.24 | 0.96 | met |
+| decision_errors (project) | 0 | extracted array | 0 | 0 | 0 | met |
+| held_movement (project) | <= 0.25 LSB | extracted array | 0.74 | 0.11 | 1.55 | open |
 
-(1) The run of that commit stopped on a time step too small at fast_hot, and one seed at slow_cold
-failed its operating point; commit 634f938 mended both. The fast_hot figure is from a `signoff sim`
-of the linearity bench at fast_hot on 634f938, extracted array, no mismatch.
-
-The array alone (`signoff run signoff/gruvane_array.toml` on the tree of commit 6a940cd, whose array
-is unchanged since, SIGNOFF PASS): zero DRC errors, LVS match, mid-scale gain row met, area
-35,297 um2 (324 um wide), 1,993 fF of extracted wiring capacitance in all, of which 44 fF on xp and
-47 fF on xn (summed from the extracted netlist). The schematic with 40 fF of estimated wiring on each input read 288 / 265 / 312 fF of
-input capacitance before the array was drawn (`cin` scratch runs), against 241 / 220 / 264 fF
-extracted. The extracted devices are simulated with `pre_layout=0`, which shortens their overlap
-lengths in the kit's models.
+The verdict of that run is SIGNOFF OPEN for `signoff/gruvane.toml`, with only the rows of
+`signoff/pending` failing and the planted T/H switch fault caught, and SIGNOFF PASS for
+`signoff/gruvane_array.toml`: zero DRC errors, LVS match, mid-scale gain row met and the planted
+layout fault caught. The drawn array covers 35,297 um2 (324 um wide) and carries 1,993 fF of
+extracted wiring capacitance in all, of which 44 fF on xp, 47 fF on xn and about 13 fF on each
+preamplifier output (summed from the extracted netlist). The schematic with 40 fF of estimated
+wiring on each input read 288 / 265 / 312 fF of input capacitance before the array was drawn (`cin`
+scratch runs), against 241 / 220 / 264 fF extracted. The extracted devices are simulated with
+`pre_layout=0`, which shortens their overlap lengths in the kit's models.
 
 The converter's own figures, from the same run:
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
 | SFDR of an ideal quantizer on the same samples (dBc) | 37.3 | 39.7 | 37.3 |
-| SNDR (dB) | 31.1 | 30.0 | 31.5 |
-| wrong codes in the 32-sample record | 8 | 8 | 5 |
+| SNDR (dB) | 30.6 | 30.5 | 31.5 |
+| wrong codes in the 32-sample record | 8 | 5 | 5 |
 | T/H held gain, common mode (V), `th_step` | 0.832, 0.331 | 0.809, 0.302 | 0.824, 0.371 |
-| T/H sampling delay after the clock edge (ps), `convert` | 317 | 503 | 231 |
+| T/H sampling delay after the clock edge (ps), `convert` | 317 | 506 | 231 |
 | strobe delay after the clock edge (ns), `comparator` | 1.52 | 1.98 | 1.27 |
-| 1 mV decision after the strobe (ns), `comparator` | 0.51 | 0.91 | 0.36 |
-| latest comparator latch after the clock edge (ns), `convert` | 2.15 | 3.06 | 1.76 |
-| outermost transitions, no mismatch (LSB), `linearity` | -15.008, 14.977 | -15.015, 14.965 | -15.011, 14.983 (1) |
-| preamplifier gain at mid-scale, `linearity` | 1.75 | 1.58 | 1.88 (1) |
-| power, converting (mW), `convert` | 3.63 | 2.60 | 5.03 |
+| 1 mV decision after the strobe (ns), `comparator` | 0.55 | 0.95 | 0.39 |
+| latest comparator latch after the clock edge (ns), `convert` | 2.20 | 3.11 | 1.81 |
+| outermost transitions, no mismatch (LSB), `linearity` | -15.012, 14.973 | -14.965, 15.015 | -15.015, 14.980 |
+| preamplifier gain at mid-scale, `linearity` | 1.75 | 1.58 | 1.88 |
+| power, converting (mW), `convert` | 3.52 | 2.52 | 4.88 |
 
-Run times in that run, eight benches at a time on 8 cores: `convert` 1,579 s at typical, 1,367 s at
-slow_cold and 1,649 s at fast_hot, and `codes` 1,620 s, against their 60-minute limit, which is more
-than the third of the limit that the project aims at; `linearity` 177 to 371 s a run (33 runs),
-`comparator` 152 to 172 s, `th_step` 89 to 105 s, `hold_phase` 85 to 109 s, `cin` 55 to 61 s,
-`startup` 3 s, `bias_loop` under 1 s. The specification's rows took 2,748 s and the planted fault
-159 s; the whole `.ci/run` took 48 minutes 40 seconds. That run ended in SIGNOFF FAIL on the two
-linearity runs of note (1), so `signoff/gruvane_array.toml` did not run in it; run alone it passed in
-69 s.
+Run times in that run, up to eight benches at a time on 8 cores: `convert` 1,120 s at typical,
+949 s at slow_cold and 1,145 s at fast_hot, and `codes` 971 s, against their 60-minute limit;
+`linearity` 292 to 384 s a run (33 runs) against the default 30 minutes; `comparator` 114 to 158 s,
+`th_step` 129 to 149 s, `hold_phase` 107 to 115 s, `cin` 79 to 105 s, `startup` 4 s, `bias_loop`
+under 1 s. The specification's rows took 2,486 s, the planted T/H fault 118 s and the array's
+configuration about 80 s; the whole `.ci/run` took 44 minutes 21 seconds. signoff started the
+converting runs only after the 33 linearity runs, so for the last 17 minutes four benches shared the
+machine.
 
 ## Commands
 
