@@ -86,7 +86,7 @@ Run times in that run, up to eight benches at a time on 8 cores: `convert` 1,120
 `linearity` 292 to 384 s a run (33 runs) against the default 30 minutes; `comparator` 114 to 158 s,
 `th_step` 129 to 149 s, `hold_phase` 107 to 115 s, `cin` 79 to 105 s, `startup` 4 s, `bias_loop`
 under 1 s. The specification's rows took 2,486 s, the planted T/H fault 118 s and the array's
-configuration about 80 s; the whole `.ci/run` took 44 minutes 21 seconds. signoff started the
+configuration about 80 s; the whole `.ci/run` took 44 minutes 21 seconds, more than the 30 minutes that the project aims at. signoff started the
 converting runs only after the 33 linearity runs, so for the last 17 minutes four benches shared the
 machine.
 
