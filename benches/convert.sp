@@ -7,7 +7,7 @@
 .param fin={3/32/period} asig={0.5*fullscale*10**(-0.5/20)} phase=0.3
 .param tstair={tedge0 + (nsettle + nrecord)*period}
 .csparam tstop={tedge0 + (nsettle + nrecord + nstair + 2.75)*period}
-.csparam tfirst={tedge0 + nsettle*period} tlast={tedge0 + (nsettle + 32)*period}
+.csparam tfirst={tedge0 + nsettle*period} tlast={tedge0 + (nsettle + nrecord + nstair)*period}
 
 * sine record or a staircase through the code centres with steps at mid-track (nsettle, nrecord and
 * nstair from the driver)
