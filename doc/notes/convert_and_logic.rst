@@ -125,3 +125,14 @@ Run time of the offset search
 A ramp of 33 strobes in each of 33 runs took most of CI's time. The successive approximation needs
 six strobes for a 1 mV bracket over +-31 mV, and the second pass leaves the T/H and the array out,
 because they take no part in the comparators' offsets.
+
+Operating point of the first DC sweep
+-------------------------------------
+
+At slow_cold one mismatch draw (seed 7 on the extracted array, seed 1 on the schematic) failed the
+operating point of the first DC sweep in the linearity testbench's first pass, after the ladder and
+the forced inputs had been altered: gmin and source stepping both failed on ``nbias``, and the run
+gave no value. A ``.nodeset`` of 0.33 V on ``nbias`` and 0.65 V on ``pbias``, the slow_cold operating
+point, lets that sweep converge (scratch rerun of the failing deck), and the clean-clone run of
+commit a1a8213 gave values for all thirty mismatch runs. The nodeset is only a starting guess; the
+bias start check of every run still compares the reference with its own DC value.
