@@ -90,6 +90,12 @@ configuration about 80 s; the whole `.ci/run` took 44 minutes 21 seconds, more t
 converting runs only after the 33 linearity runs, so for the last 17 minutes four benches shared the
 machine.
 
+A second clean-clone `.ci/run`, of commit bc23ed8 (the power window of `convert` derived from its
+cycle counts, and notes), gave every figure of the specification's rows exactly as above, in
+39 minutes 17 seconds: `convert` 912 to 1,064 s, `codes` 921 s, `linearity` 241 to 346 s,
+`comparator` 112 to 196 s, `hold_phase` 113 to 131 s, `th_step` 126 to 138 s, `cin` 81 to 102 s,
+the specification's rows 2,208 s and the planted T/H fault 104 s.
+
 ## Commands
 
 The main job converts a 23.4375 MHz sine on the whole converter at the typical corner, and prints
