@@ -5,9 +5,9 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl layout plots test test-rtl test-measure convert bench signoff check clean
+.PHONY: all rtl model layout plots test test-rtl test-measure convert bench signoff check clean
 
-all: rtl layout
+all: rtl model layout
 
 # encoder image for d_cosim (simulation="ivlng"), which the cosimulation smoke deck loads into ngspice
 build/rtl/gruvane_encoder_cosim.vvp: rtl/gruvane_encoder_cosim.sv rtl/gruvane_encoder.sv
@@ -20,6 +20,18 @@ build/rtl/encoder_replay.vvp: benches/encoder_replay.sv rtl/gruvane_encoder.sv
 	$(IVERILOG) -g2012 -Wall -s encoder_replay -o $@ $^
 
 rtl: build/rtl/gruvane_encoder_cosim.vvp build/rtl/encoder_replay.vvp
+
+# real-number model under its driver, which the model bench runs with its own plusargs
+build/model/gruvane_model_tb.vvp: model/gruvane_model_tb.sv model/gruvane_adc_model.sv rtl/gruvane_encoder.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s gruvane_model_tb -o $@ $^
+
+# logic bench around the model, run with +params and +bubble_params
+build/model/logic_tb.vvp: benches/logic_tb.sv model/gruvane_adc_model.sv rtl/gruvane_encoder.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s logic_tb -o $@ $^
+
+model: build/model/gruvane_model_tb.vvp build/model/logic_tb.vvp
 
 # the drawn preamplifier array, built and never committed
 build/gds/gruvane_array.gds: layout/gruvane_array.py
@@ -45,16 +57,16 @@ convert: rtl layout
 	signoff sim signoff/gruvane.toml convert --corner $(CORNER)
 
 # one bench at one corner while designing: make bench BENCH=linearity CORNER=slow_cold
-bench: rtl layout
+bench: rtl model layout
 	signoff sim signoff/gruvane.toml $(BENCH) --corner $(CORNER)
 
-signoff: rtl layout
+signoff: rtl model layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
 	done
 
-check: rtl layout test signoff
+check: rtl model layout test signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

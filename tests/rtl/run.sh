@@ -87,5 +87,31 @@ else
   failed=$((failed + 1))
 fi
 
+# logic bench: the encoder behind the real-number model, with its reset test
+log=$build/logic_tb.log
+if iverilog -g2012 -Wall -s logic_tb -o "$build/logic_tb.vvp" benches/logic_tb.sv model/gruvane_adc_model.sv \
+    rtl/gruvane_encoder.sv > "$log" 2>&1 \
+    && vvp -n "$build/logic_tb.vvp" +params=tests/cases/model_nominal.params \
+    +bubble_params=tests/cases/model_bubble.params >> "$log" 2>&1; then
+  grep -E '^FAIL' "$log" | head -20
+  checks=$(sed -n 's/^checks = \([0-9]*\)$/\1/p' "$log")
+  mismatches=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' "$log")
+  unknowns=$(sed -n 's/^reset_unknowns = \([0-9]*\)$/\1/p' "$log")
+  if [ -n "$checks" ] && [ -n "$mismatches" ] && [ -n "$unknowns" ]; then
+    if [ $((mismatches + unknowns)) -eq 0 ]; then
+      passed=$((passed + checks))
+    else
+      failed=$((failed + mismatches + unknowns))
+    fi
+    echo "logic bench: $checks codes checked, $mismatches failures, $unknowns unknown output bits"
+  else
+    echo "logic bench: no result line in $log"
+    failed=$((failed + 1))
+  fi
+else
+  echo "logic bench: build or run failed, see $log"
+  failed=$((failed + 1))
+fi
+
 echo "$passed passed, $failed failed"
 [ "$failed" -eq 0 ]
