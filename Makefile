@@ -5,7 +5,7 @@ KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 CORNER ?= typical
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl model layout plots test test-rtl test-measure convert bench signoff check clean
+.PHONY: all rtl model layout plots test test-rtl test-measure convert bench flow signoff check clean
 
 all: rtl model layout
 
@@ -59,6 +59,10 @@ convert: rtl layout
 # one bench at one corner while designing: make bench BENCH=linearity CORNER=slow_cold
 bench: rtl model layout
 	signoff sim signoff/gruvane.toml $(BENCH) --corner $(CORNER)
+
+# encoder through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	flow/run.sh build/flow
 
 signoff: rtl model layout
 	@for config in $(CONFIGS); do \
