@@ -122,6 +122,7 @@ def main():
     print(f"settled_fraction = {settled:.4f}")
     print(f"comparator_offset_peak_mv = {np.max(np.abs(offsets)) * 1e3:.2f}")
     print(f"bias_start_error_pct = {100 * start_error:.4f}")
+    print("transition levels (LSB):", " ".join(f"{level / lsb:.4f}" for level in levels))
 
 
 if __name__ == "__main__":
