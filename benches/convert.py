@@ -132,6 +132,12 @@ def characterise(folder, vdd):
         "step_error": float(held[1] - held[2]),
         "residual": float(np.max(np.abs(residual))),
         "vref_op": logged(text, "vref_op_v"),
+        "levels": np.array(levels),
+        "held": held[:-1],
+        "ramp_input": vin_edge,
+        "ramp_held": float(held[-1]),
+        "ramp_slope": HOLD_RAMP_SLOPE,
+        "strobe_delay": float(np.mean(strobes - edges)),
     }
 
 

@@ -61,9 +61,8 @@ def comparator_offsets(folder):
     return offsets
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-
+def transitions(folder):
+    """Both passes at the corner: the array's transition levels at its input, with what they were found from."""
     # first pass: held span and common mode, settled fraction at the strobe, dc sweeps of the array
     held_text = passes.simulate(folder, "held", "gruvane linearity, held samples and array sweeps",
                                 [(ROOT / "benches/linearity_hold.sp").read_text()])
@@ -97,31 +96,47 @@ def main():
     # the reference's 5 ohm output resistance narrows the ladder by about 1%
     if abs(ladder - span / 2) > 0.02 * (span / 2):
         raise MeasureError(f"{sweep_path}: ladder {ladder:.4g} V is not half the held span {span:.4g} V")
-    lsb = ladder / 16
     outputs = np.array([column(sweep, f"d{j}", sweep_path) for j in range(1, TRANSITIONS + 1)])
 
     # second pass: the comparators alone, at the array's output common mode
+    output_common_mode = logged(held_text, "cm_out_v")
     search_text = passes.simulate(folder, "search", "gruvane linearity, comparator offset search",
                                   [(ROOT / "benches/linearity_search.sp").read_text()],
-                                  [("cmout", logged(held_text, "cm_out_v"))])
+                                  [("cmout", output_common_mode)])
     start_error = max(start_error, bias_start(search_text, "search"))
     offsets = comparator_offsets(folder)
 
     levels, gains = transition_levels(x, outputs, offsets, settled)
+    return {
+        "levels": levels,
+        "gains": gains,
+        "offsets": offsets,
+        "settled": settled,
+        "lsb": ladder / 16,
+        "span": span,
+        "common_mode": common_mode,
+        "output_common_mode": output_common_mode,
+        "start_error": start_error,
+    }
+
+
+def main():
+    found = transitions(Path(os.environ["SIGNOFF_DIR"]))
+    levels, lsb, offsets = found["levels"], found["lsb"], found["offsets"]
     figures = summary(levels, lsb)
 
     for name in ("dnl_peak_lsb", "inl_peak_lsb", "inl_edge_lsb", "inl_first_lsb", "inl_last_lsb"):
         print(f"{name} = {figures[name]:.4f}")
     print(f"transition_first_lsb = {levels[0] / lsb:.4f}")
     print(f"transition_last_lsb = {levels[-1] / lsb:.4f}")
-    print(f"th_span_v = {span:.5f}")
-    print(f"th_cm_v = {common_mode:.5f}")
-    print(f"th_gain = {span / FULLSCALE:.4f}")
+    print(f"th_span_v = {found['span']:.5f}")
+    print(f"th_cm_v = {found['common_mode']:.5f}")
+    print(f"th_gain = {found['span'] / FULLSCALE:.4f}")
     print(f"lsb_array_mv = {lsb * 1e3:.3f}")
-    print(f"preamp_gain = {gains[15]:.3f}")
-    print(f"settled_fraction = {settled:.4f}")
+    print(f"preamp_gain = {found['gains'][15]:.3f}")
+    print(f"settled_fraction = {found['settled']:.4f}")
     print(f"comparator_offset_peak_mv = {np.max(np.abs(offsets)) * 1e3:.2f}")
-    print(f"bias_start_error_pct = {100 * start_error:.4f}")
+    print(f"bias_start_error_pct = {100 * found['start_error']:.4f}")
     print("transition levels (LSB):", " ".join(f"{level / lsb:.4f}" for level in levels))
 
 
