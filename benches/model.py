@@ -21,12 +21,13 @@ from gruvane_measure.linearity import inl_dnl  # noqa: E402
 from gruvane_measure.model import (bandwidth, erbw, fit_interface, fit_network, fit_tanh, held_fit,  # noqa: E402
                                    held_level, inl_difference, integrated_noise, ladder_end, ramp_transitions,
                                    regeneration)
-from gruvane_measure.spectrum import dbfs_amplitude_lsb, sndr_db  # noqa: E402
+from gruvane_measure.spectrum import sndr_db  # noqa: E402
 from gruvane_measure.wrdata import column, read_table  # noqa: E402
 
 FULLSCALE = 0.8
 PREAMPS = 16
 TRANSITIONS = 31
+# one tanh for every preamplifier, from the middle half
 MIDDLE = range(5, 13)
 INJECTED = 10e-6
 INJECTED_AT = (1, 16, 31)
@@ -36,13 +37,13 @@ PERIOD = 4e-9
 # model runs, at the driver's own 250 MS/s
 RATE = 1 / PERIOD
 SAMPLES, CYCLES, SETTLE = 1024, 163, 8
-AMPLITUDE = FULLSCALE / 2 * dbfs_amplitude_lsb(-0.5) / 16
+AMPLITUDE = FULLSCALE / 2 * 10 ** (-0.5 / 20)
 PHASE = 0.3
 # 0.25 mV steps at the pins, 0.01 LSB
 RAMP_START, RAMP_STOP, RAMP_SAMPLES = -0.45, 0.45, 3601
-# undersampled tones 163 + 1024 m cycles alias onto the same 163 cycles, so every point of the sweep has the
-# same quantization pattern and only the analog response changes; m is bisected once SNDR has fallen
-ERBW_COARSE = (0, 1, 2, 3, 4, 6, 8, 12, 16, 24, 32)
+# undersampled tones of 163 + 1024 m cycles alias onto the same 163 cycles, so the sweep keeps one
+# quantization pattern and mainly the analog response changes
+ERBW_COARSE = (1, 2, 3, 4, 6, 8, 12, 16, 24, 32)
 MODEL = ("model/gruvane_adc_model.sv", "model/gruvane_model_tb.sv", "rtl/gruvane_encoder.sv")
 
 
@@ -134,7 +135,6 @@ def decision_pass(folder, output_common, vdd):
     table = read_table(path)
     times = column(table, "time", path)
     half = vdd / 2
-    clock = rising_edges(times, column(table, "v(clk)", path), half)[0]
     strobe_wave = column(table, "v(strobe)", path)
     strobe = rising_edges(times, strobe_wave, half)[0]
     encoder = rising_edges(times, column(table, "v(clk_enc)", path), half)[0]
@@ -149,7 +149,7 @@ def decision_pass(folder, output_common, vdd):
     available = min(reset, encoder + PERIOD) - strobe
     found = regeneration(SMALL, small_time, LARGE, large_time, available)
     return {**found, "large_time": large_time, "small_time": small_time, "available": available,
-            "strobe_after_clock": strobe - clock}
+            "start_error": error}
 
 
 def write_params(path, params):
@@ -175,10 +175,10 @@ def compile_model(folder):
     return image
 
 
-def run_model(folder, image, name, common, samples, **plusargs):
+def run_model(folder, image, name, params, common, samples, **plusargs):
     """One run of the driver; returns the pin input and the code of each sample."""
     out = folder / f"{name}.txt"
-    args = [f"+params=params.txt", f"+out={out.name}", f"+samples={samples}",
+    args = [f"+params={params}", f"+out={out.name}", f"+samples={samples}",
             *(f"+{key}={value:.9g}" if isinstance(value, float) else f"+{key}={value}" for key, value in
               {**common, **plusargs}.items())]
     log = folder / f"{name}.log"
@@ -205,32 +205,34 @@ def run_model(folder, image, name, common, samples, **plusargs):
     return vin, codes
 
 
-def model_erbw(folder, image, common, reference):
-    """SNDR against undersampled input frequencies until it falls 3 dB, then bisected on m."""
+def model_erbw(pool, sndr_at, reference):
+    """SNDR against undersampled input frequencies, two at a time, until it falls 3 dB, then bisected on m."""
     points = {0: reference}
 
-    def sndr_at(m):
-        if m not in points:
-            _, codes = run_model(folder, image, f"erbw{m}", common, SAMPLES, mode="sine", cycles=CYCLES + SAMPLES * m,
-                                 amplitude=AMPLITUDE, phase=PHASE, settle=SETTLE, seed=10 + m)
-            points[m] = sndr_db(codes, CYCLES)
-        return points[m]
+    def measure(values):
+        runs = {m: pool.submit(sndr_at, m) for m in values if m not in points}
+        points.update({m: run.result() for m, run in runs.items()})
 
-    above = 0
-    for m in ERBW_COARSE[1:]:
-        if sndr_at(m) < reference - 3:
-            below = m
+    coarse = list(ERBW_COARSE)
+    above, below = 0, None
+    for first in range(0, len(coarse), 2):
+        pair = coarse[first:first + 2]
+        measure(pair)
+        for m in pair:
+            if points[m] < reference - 3:
+                below = m
+                break
+            above = m
+        if below is not None:
             break
-        above = m
-    else:
-        below = None
-    if below is not None:
-        while below - above > 1:
-            middle = (above + below) // 2
-            if sndr_at(middle) < reference - 3:
-                below = middle
-            else:
-                above = middle
+    while below is not None and below - above > 1:
+        middle = (above + below) // 2
+        measure([middle])
+        if points[middle] < reference - 3:
+            below = middle
+        else:
+            above = middle
+
     frequency = np.array([(CYCLES + SAMPLES * m) / SAMPLES * RATE for m in sorted(points)])
     sndr = np.array([points[m] for m in sorted(points)])
     return erbw(frequency, sndr, reference), frequency, sndr
@@ -263,7 +265,8 @@ def main():
         "th_gain": th["gain"],
         "th_cubic": th["cubic"],
         "th_offset": th["offset"],
-        "th_delay": th["delay"],
+        # the ramp's delay already holds the lag of the tracking pole, which the model adds again
+        "th_delay": th["delay"] + 1 / (2 * np.pi * blocks["bandwidth"]),
         "th_bandwidth": blocks["bandwidth"],
         "th_noise": blocks["th_noise"],
         "ladder_end": blocks["ladder"]["end"],
@@ -283,23 +286,32 @@ def main():
         "strobe_delay": th["strobe_delay"],
     }
     write_params(folder / "params.txt", params)
+    # the ramp runs without the noise terms and the metastable window, whose decisions only scatter about
+    # the noiseless transitions, so that it finds them as the transistors' DC sweep does
+    write_params(folder / "params_static.txt", {**params, "th_noise": 0.0, "cmp_noise": 0.0, "cmp_window": 0.0})
 
-    # model runs
+    # model runs, two at a time
     image = compile_model(folder)
     common = {"vrt": top, "vrb": bottom}
-    _, codes = run_model(folder, image, "sine", common, SAMPLES, mode="sine", cycles=CYCLES, amplitude=AMPLITUDE,
-                         phase=PHASE, settle=SETTLE, seed=1)
-    sndr = sndr_db(codes, CYCLES)
 
-    vin, codes = run_model(folder, image, "ramp", common, RAMP_SAMPLES, mode="ramp", start=RAMP_START,
-                           stop=RAMP_STOP, seed=2)
+    def sine_sndr(m):
+        _, codes = run_model(folder, image, f"sine{m}", "params.txt", common, SAMPLES, mode="sine",
+                             cycles=CYCLES + SAMPLES * m, amplitude=AMPLITUDE, phase=PHASE, settle=SETTLE,
+                             seed=1 + m)
+        return sndr_db(codes, CYCLES)
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        ramp = pool.submit(run_model, folder, image, "ramp", "params_static.txt", common, RAMP_SAMPLES, mode="ramp",
+                           start=RAMP_START, stop=RAMP_STOP, seed=1)
+        sndr = sine_sndr(0)
+        bandwidth_found, frequencies, sndr_points = model_erbw(pool, sine_sndr, sndr)
+        vin, codes = ramp.result()
+
     model_levels = held_level(ramp_transitions(vin, codes), th["gain"], th["cubic"], th["offset"])
     model_inl, _ = inl_dnl(model_levels, (top - bottom) / 16)
     transistor_inl, _ = inl_dnl(found["levels"], found["lsb"])
     # pointwise over the 31 transitions, which is stricter than the difference of the two peaks
     inl_error = inl_difference(model_inl, transistor_inl)
-
-    bandwidth_found, frequencies, sndr_points = model_erbw(folder, image, common, sndr)
 
     print(f"sndr_db = {sndr:.3f}")
     print(f"inl_error_lsb = {inl_error:.4f}")
@@ -314,7 +326,8 @@ def main():
     print(f"th_gain = {th['gain']:.5f}")
     print(f"th_cubic = {th['cubic']:.5f}")
     print(f"th_offset_mv = {th['offset'] * 1e3:.4f}")
-    print(f"th_delay_ps = {th['delay'] * 1e12:.2f}")
+    print(f"th_delay_ps = {params['th_delay'] * 1e12:.2f}")
+    print(f"th_ramp_delay_ps = {th['delay'] * 1e12:.2f}")
     print(f"th_bandwidth_mhz = {blocks['bandwidth'] / 1e6:.1f}")
     print(f"th_noise_uv = {blocks['th_noise'] * 1e6:.1f}")
     print(f"th_fit_residual_mv = {th['residual'] * 1e3:.3f}")
@@ -348,7 +361,7 @@ def main():
     print(f"cmp_decision_small_ns = {decisions['small_time'] * 1e9:.4f}")
     print(f"cmp_available_ns = {decisions['available'] * 1e9:.4f}")
     print(f"strobe_delay_ns = {th['strobe_delay'] * 1e9:.4f}")
-    print(f"bias_start_error_pct = {100 * found['start_error']:.4f}")
+    print(f"bias_start_error_pct = {100 * max(found['start_error'], decisions['start_error']):.4f}")
 
 
 if __name__ == "__main__":

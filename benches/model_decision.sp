@@ -253,9 +253,9 @@ set wr_vecnames
 op
 let vref_op_v = v(xbias.xcore.source)
 echo "vref_op_v = $&vref_op_v"
-save v(clk) v(strobe) v(clk_enc) v(xbias.xcore.source) v(q1) v(q31)
+save v(strobe) v(clk_enc) v(xbias.xcore.source) v(q1) v(q31)
 tran 10p 5.6n
 let vref_first_v = v(xbias.xcore.source)[0]
 echo "vref_first_v = $&vref_first_v"
-wrdata decision.dat v(clk) v(strobe) v(clk_enc) v(q1) v(q31)
+wrdata decision.dat v(strobe) v(clk_enc) v(q1) v(q31)
 .endc

@@ -87,6 +87,13 @@ def test_white_noise_to_a_stop():
         integrated_noise(frequency, density, 2e9)
 
 
+def test_noise_stop_between_points():
+    frequency = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    density = np.array([1.0, 1.0, 3.0, 3.0, 3.0])
+    # the density at the stop is interpolated, 2 at 1.5 Hz
+    assert integrated_noise(frequency, density, 1.5) == pytest.approx(1.5)
+
+
 def test_regeneration_window():
     tau = 25e-12
     large_time, small_time = 300e-12, 300e-12 + tau * np.log(10)

@@ -211,8 +211,9 @@ def integrated_noise(frequency, density, stop=None):
         if not frequency[0] < stop <= frequency[-1]:
             raise MeasureError(f"stop frequency {stop:.4g} Hz outside the analysis")
         inside = frequency < stop
+        last = np.interp(stop, frequency, density)
         frequency = np.append(frequency[inside], stop)
-        density = np.append(density[inside], np.interp(stop, frequency[:-1], density[inside]))
+        density = np.append(density[inside], last)
     power = density ** 2
     return float(np.sqrt(np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(frequency))))
 
