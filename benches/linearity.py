@@ -99,10 +99,9 @@ def transitions(folder):
     outputs = np.array([column(sweep, f"d{j}", sweep_path) for j in range(1, TRANSITIONS + 1)])
 
     # second pass: the comparators alone, at the array's output common mode
-    output_common_mode = logged(held_text, "cm_out_v")
     search_text = passes.simulate(folder, "search", "gruvane linearity, comparator offset search",
                                   [(ROOT / "benches/linearity_search.sp").read_text()],
-                                  [("cmout", output_common_mode)])
+                                  [("cmout", logged(held_text, "cm_out_v"))])
     start_error = max(start_error, bias_start(search_text, "search"))
     offsets = comparator_offsets(folder)
 
@@ -115,7 +114,6 @@ def transitions(folder):
         "lsb": ladder / 16,
         "span": span,
         "common_mode": common_mode,
-        "output_common_mode": output_common_mode,
         "start_error": start_error,
     }
 

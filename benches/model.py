@@ -29,7 +29,6 @@ PREAMPS = 16
 TRANSITIONS = 31
 # one tanh for every preamplifier, from the middle half
 MIDDLE = range(5, 13)
-INJECTED = 10e-6
 INJECTED_AT = (1, 16, 31)
 LARGE, SMALL = 1e-3, 1e-4
 PERIOD = 4e-9
@@ -92,9 +91,9 @@ def amplifier_pass(folder, top, bottom, common, output_common, taps):
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace").lower()
     parts = [f'.include "{ROOT / "circuits" / name}.spice"' for name in ("gruvane_preamp", "gruvane_interface")
              if f".subckt {name} " not in netlist]
-    passes.simulate(folder, "amplifiers", "gruvane model, amplifiers and network",
-                    [*parts, deck("model_amplifiers.sp")],
-                    [("vrt", top), ("vrb", bottom), ("cmheld", common), ("cmout", output_common)])
+    text = passes.simulate(folder, "amplifiers", "gruvane model, amplifiers and network",
+                           [*parts, deck("model_amplifiers.sp")],
+                           [("vrt", top), ("vrb", bottom), ("cmheld", common), ("cmout", output_common)])
 
     path = folder / "amplifiers.dat"
     table = read_table(path)
@@ -106,7 +105,7 @@ def amplifier_pass(folder, top, bottom, common, output_common, taps):
     interface = fit_interface(x, column(table, "itop", path), column(table, "ibot", path),
                               references[-1], references[0])
 
-    injections = [(node, INJECTED) for node in INJECTED_AT]
+    injections = [(node, logged(text, "inject_a")) for node in INJECTED_AT]
     measured = []
     for node in INJECTED_AT:
         network_path = folder / f"network{node}.dat"

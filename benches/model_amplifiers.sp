@@ -112,16 +112,19 @@ let itop = i(vptop) - i(vntop)
 let ibot = i(vpbot) - i(vnbot)
 wrdata amplifiers.dat i1 i2 i3 i4 i5 i6 i7 i8 i9 i10 i11 i12 i13 i14 i15 i16 itop ibot v(tap1) v(tap16)
 
-* one injection at a time into the array that is off
-alter iin1 dc = 10u
+* one injection at a time into the array that is off; a string variable, because each op makes a
+* new current plot that hides the vectors of the last one
+set inject = 10e-6
+echo "inject_a = $inject"
+alter iin1 dc = $inject
 op
 wrdata network1.dat v(op1) v(op2) v(op3) v(op4) v(op5) v(op6) v(op7) v(op8) v(op9) v(op10) v(op11) v(op12) v(op13) v(op14) v(op15) v(op16) v(op17) v(op18) v(op19) v(op20) v(op21) v(op22) v(op23) v(op24) v(op25) v(op26) v(op27) v(op28) v(op29) v(op30) v(op31)
 alter iin1 dc = 0
-alter iin16 dc = 10u
+alter iin16 dc = $inject
 op
 wrdata network16.dat v(op1) v(op2) v(op3) v(op4) v(op5) v(op6) v(op7) v(op8) v(op9) v(op10) v(op11) v(op12) v(op13) v(op14) v(op15) v(op16) v(op17) v(op18) v(op19) v(op20) v(op21) v(op22) v(op23) v(op24) v(op25) v(op26) v(op27) v(op28) v(op29) v(op30) v(op31)
 alter iin16 dc = 0
-alter iin31 dc = 10u
+alter iin31 dc = $inject
 op
 wrdata network31.dat v(op1) v(op2) v(op3) v(op4) v(op5) v(op6) v(op7) v(op8) v(op9) v(op10) v(op11) v(op12) v(op13) v(op14) v(op15) v(op16) v(op17) v(op18) v(op19) v(op20) v(op21) v(op22) v(op23) v(op24) v(op25) v(op26) v(op27) v(op28) v(op29) v(op30) v(op31)
 alter iin31 dc = 0

@@ -57,6 +57,28 @@ def test_network_fit_rejects_a_wrong_shape():
         fit_network([(1, 1e-6), (31, 1e-6)], np.zeros((2, 30)))
 
 
+def test_network_fit_rejects_a_missing_injection():
+    currents = np.zeros(33)
+    currents[1] = 10e-6
+    first = network_voltages(17e3, 13e3, 8.7e3, currents)[1:32]
+    with pytest.raises(MeasureError):
+        fit_network([(1, 10e-6), (16, 10e-6)], [first, np.full(31, 1.5e-7)])
+
+
+def test_network_fit_rejects_another_network():
+    # every node loaded, which the model's network cannot reproduce
+    injections = [(1, 10e-6), (16, 10e-6), (31, 10e-6)]
+    measured = []
+    for node, amperes in injections:
+        g = np.diag(np.full(31, 1 / 17e3)) + np.diag(np.full(31, 2 / 13e3))
+        g -= np.diag(np.full(30, 1 / 13e3), 1) + np.diag(np.full(30, 1 / 13e3), -1)
+        currents = np.zeros(31)
+        currents[node - 1] = amperes
+        measured.append(np.linalg.solve(g, currents))
+    with pytest.raises(MeasureError):
+        fit_network(injections, measured)
+
+
 def test_held_fit_recovers_cubic():
     vin = np.array([0.4, -0.4, -0.4, 0.4, 0.2, -0.2, 0.0])
     fit = held_fit(vin, held_level(vin, 0.84, -0.06, 1e-3))

@@ -139,17 +139,23 @@ def fit_network(injections, measured, start=(17e3, 13e3, 8.7e3)):
         vector = np.zeros(NODES)
         vector[node] = as_number(amperes, "injected current")
         vectors.append(vector)
+    for (node, amperes), row in zip(injections, measured):
+        peak = abs(row[node - 1])
+        if row[node - 1] * amperes <= 0 or peak < np.max(np.abs(row)) or peak < 10 * np.min(np.abs(row)):
+            raise MeasureError(f"network: the injection at node {node} does not peak there")
     scale = np.max(np.abs(measured))
-    if scale <= 0:
-        raise MeasureError("network: no voltage measured")
 
+    # resistances kept between 1 ohm and 1 Tohm while the fit searches
     def residual(logs):
-        r = np.exp(logs)
+        r = np.exp(np.clip(logs, 0, 28))
         return np.concatenate([np.linalg.solve(conductance(*r), vector)[1:NODES - 1] - row
                                for vector, row in zip(vectors, measured)]) / scale
 
     logs, error = _least_squares(residual, np.log(start), "network")
-    r_load, r_interp, r_term = np.exp(logs)
+    r_load, r_interp, r_term = np.exp(np.clip(logs, 0, 28))
+    # a fit that misses by more than 1% is not the model's network
+    if np.max(np.abs(error)) > 0.01:
+        raise MeasureError(f"network: fit misses the measured voltages by {100 * np.max(np.abs(error)):.1f}%")
     return {"r_load": float(r_load), "r_interp": float(r_interp), "r_term": float(r_term),
             "residual": float(np.max(np.abs(error)) * scale)}
 
