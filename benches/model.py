@@ -143,8 +143,8 @@ def decision_pass(folder, output_common, vdd):
     reset = times[falls[0]]
     large_time = rising_edges(times, column(table, "v(q1)", path), half)[0] - strobe
     small_time = rising_edges(times, column(table, "v(q31)", path), half)[0] - strobe
-    # the comparator resets when the strobe falls, well before the next clk_enc edge, so an undecided
-    # comparator is lost at the reset
+    # the metastable window is an estimate: the input whose regeneration from the two decision times just
+    # fills the time left, which ends at the reset when the strobe falls, before the next clk_enc edge
     available = min(reset, encoder + PERIOD) - strobe
     found = regeneration(SMALL, small_time, LARGE, large_time, available)
     return {**found, "large_time": large_time, "small_time": small_time, "available": available,
@@ -254,8 +254,9 @@ def main():
         decisions = decision_pass(folder, blocks["output_common"], vdd)
         found = transistors.result()
 
-    # array output noise up to the bandwidth of an integration over the large input's decision time; the
-    # comparator's own noise is left out, because ngspice has no periodic noise analysis
+    # comparator noise estimate: .noise of the array output at mid-scale, integrated up to the bandwidth of an
+    # integration over the large input's decision time; the comparator's own noise is left out, because
+    # ngspice has no periodic noise analysis
     comparator_bandwidth = 1 / (2 * decisions["large_time"])
     cmp_noise = integrated_noise(*blocks["array_noise"], comparator_bandwidth)
     network = amplifiers["network"]
