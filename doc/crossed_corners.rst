@@ -33,15 +33,15 @@ What failed and what was mended
 -------------------------------
 
 The start-up and loop gain testbenches chose their design current from the supply voltage, so at
-ss, 70 C, 1.08 V they would have rejected a working core 0.52         0.69        0.20
-between the slow_cold and typical values. Both now judge the conducting state from the resistor's
-drop in thermal voltages at the simulated temperature (bias and timing notes), and they pass at every
-crossing.
+ss, 70 C, 1.08 V they would have rejected a working core whose current lies between the slow_cold
+and typical values. Both now judge the conducting state from the resistor's drop in thermal voltages
+at the simulated temperature (datasheet, Bias), and they pass at every crossing.
 
 The top edge at ff, 70 C, 1.08 V (design review, finding 21) kept its outermost transitions within
 0.04 LSB, and the held common mode there is 0.39 V, so nothing was changed for it.
 
 The settled fraction misses at ss, 70 C, 1.08 V, ss, 0 C, 1.32 V, ff, 70 C, 1.08 V and with
-worst-case passives, and the held movement misses at every crossing but the slow, hot one. Both rows miss at the locked corners as well, for the
-causes given in the front-end and bias and timing notes, and they stand in the pending list; the
-crossings add no case of their own to them. Every other figure holds at every crossing.
+worst-case passives, and the held movement misses at every crossing but the slow, hot one. Both rows
+miss at the locked corners as well, for the causes given in the datasheet's design notes on the
+array and the comparator, and they stand in the pending list. The crossings add no case of their own
+to them. Every other figure holds at every crossing.

@@ -187,7 +187,7 @@ The first cut was then reworked so that every step of the hold phase has a row o
      - not fixed; neutralising devices, a keeper on the tail node, cancelling capacitors and a
        smaller pair were tried in the comparator, and neutralising dummies and cascodes in the
        preamplifiers, and none met the row without doubling the offset or the input capacitance
-       (bias and timing notes)
+       (datasheet, Comparator, Kickback into the held sample)
      - ``held_movement`` row (``hold_phase``), open in the pending list
    * - 18
      - The comparator cannot decide within the hold at slow_cold, and the latest latch lands after
