@@ -11,9 +11,10 @@ set_load 0.010 [all_outputs]
 # port budgets count from the registers' mean clock arrival once the tree is built
 set outside [at_mean_arrival clk]
 
-# the comparators are latched 1.9 ns after the sampling edge at the slow corner and wired across the
-# array, so therm settles by 2.2 ns. their SR latches hold until the next strobe, 1.0 ns after the edge
-set_input_delay {*}$outside -max 2.2 [get_ports {therm[*]}]
+# the latest comparator latched 3.11 ns after the sampling edge at slow_cold in the converting run,
+# and therm crosses the array to the encoder, so it settles by 3.2 ns. the SR latches hold until
+# the next strobe, 1.0 ns after the edge at the earliest
+set_input_delay {*}$outside -max 3.2 [get_ports {therm[*]}]
 set_input_delay {*}$outside -min 1.0 [get_ports {therm[*]}]
 
 # the consumer of code gets half the period for its wiring and setup
