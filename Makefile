@@ -40,8 +40,10 @@ build/gds/gruvane_array.gds: layout/gruvane_array.py
 
 layout: build/gds/gruvane_array.gds
 
-# the committed picture of the drawn array
+# the datasheet's plots, from the run folders of the last signoff run, and the picture of the drawn
+# array; matplotlib is needed here only
 plots: build/gds/gruvane_array.gds
+	$(PYTHON) doc/plots.py build/signoff/gruvane doc
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON_EXE) layout/plot_array.py $< doc/gruvane_array.png
 
 test: test-rtl test-measure

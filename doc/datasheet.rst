@@ -1,0 +1,721 @@
+Gruvane datasheet
+=================
+
+Gruvane is a 5-bit, 250 MS/s flash ADC IP on IHP SG13G2 for the receive channel of a wearable
+high-frequency ultrasound patch. It runs from one 1.2 V supply (sg13_lv devices) and converts a
+0.8 V peak-to-peak differential input, so 1 LSB is 25 mV at the pins. A switched-source-follower
+track-and-hold (T/H) drives sixteen PMOS preamplifiers that compare the held sample with sixteen taps
+of an rppd ladder. A x2 resistive interpolation network gives 31 zero crossings, which 31 StrongARM
+comparators resolve. Interface amplifiers terminate both ends of the averaging network in place of
+dummy preamplifiers, so the ladder spans only the input range and no LSB is spent on over-range. A
+synthesised encoder turns the thermometer code into a 5-bit binary code with two cycles of latency.
+
+.. code-block:: text
+
+                 trk, trk_b, hld                       tap1..tap16
+                      |                                     |
+    vinp, vinn --> gruvane_th --xp,xn--> gruvane_array <-- gruvane_ladder <-- vrt, vrb
+                      ^                 16 preamplifiers
+                      |                 2 interface amplifiers
+                    nbias               x2 interpolation, equalisers on eq
+                      |                      | op1..31, on1..31
+    gruvane_bias --pbias, nbias--+           v
+                                 |    31 x gruvane_comparator --therm[30:0]--> gruvane_encoder --> code[4:0]
+    clk --> gruvane_clock -------+-------- strobe, eq                               ^
+                       |                                                            |
+                       +------------------ clk_enc -------------------------------+
+
+Pins
+----
+
+The analog macro is the subcircuit ``gruvane_adc``. The encoder ``gruvane_encoder`` is placed beside
+it in the digital domain and registers ``therm`` on ``clk_enc``, which is ``clk`` through two
+inverters inside the macro.
+
+=============  =========  =====================================================================
+Macro pin      Direction  Function
+=============  =========  =====================================================================
+vinp, vinn     input      differential input, 0.8 V peak-to-peak full scale, common mode 0.75 V
+vrt, vrb       input      ladder ends, from a reference of 5 ohm or less
+clk            input      sampling clock, 250 MHz, CMOS levels, 50% duty, sample on the rising edge
+clk_enc        output     encoder clock
+therm[30:0]    output     comparator decisions, therm[j-1] high when the input is above transition j
+vdd, vss       supply     1.2 V analog supply and ground
+=============  =========  =====================================================================
+
+=============  =========  =====================================================================
+Encoder pin    Direction  Function
+=============  =========  =====================================================================
+clk            input      ``clk_enc`` of the macro
+rst_n          input      reset, asynchronous, active low
+therm[30:0]    input      the macro's ``therm``
+code[4:0]      output     output code, offset binary, 0 below transition 1 and 31 above transition 31
+=============  =========  =====================================================================
+
+Operating conditions
+--------------------
+
+========================================  ===================================  =========
+Condition                                 Range                                Unit
+========================================  ===================================  =========
+supply vdd                                1.08 to 1.32                         V
+temperature                               0 to 70                              C
+input common mode                         0.75                                 V
+full-scale input, differential            0.8 peak-to-peak                     V
+ladder span vrt - vrb                     half the held peak-to-peak span      V
+ladder centre (vrt + vrb)/2               the held common mode                 V
+clock                                     250, 50% duty, 50 ps edges           MHz
+input source impedance                    50 per side                          ohm
+========================================  ===================================  =========
+
+The ladder must span the held input range and no more, so its ends follow the T/H. The held gain is
+0.81 to 0.84 and the held common mode 0.30 to 0.37 V over the corners, so ``vrt - vrb`` is 0.32 to
+0.34 V around 0.30 to 0.37 V. The testbenches set it from a few held samples at each corner.
+
+The three corners at which every figure is signed off are typical (tt, 1.2 V, 27 C), slow_cold (ss,
+1.08 V, 0 C, worst-case rppd and cmim) and fast_hot (ff, 1.32 V, 70 C, best-case rppd and cmim).
+Six crossings of process, supply and temperature are reported in the crossed-corner document.
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are the extremes over the three corners, and typical is the typical corner.
+Mismatch figures are the worst of ten fixed seeds at each corner. The source says whether a figure
+comes from the transistors with the drawn array extracted (capacitance only) and every other block
+as schematic, from the schematic alone, or from the real-number model. Every figure comes from the
+clean-clone CI run of commit b89bea8 on 2026-12-20, the run of the README's results.
+
+=====================================================  =======  =======  =======  =====  =====================
+Characteristic                                         min      typ      max      unit   source
+=====================================================  =======  =======  =======  =====  =====================
+resolution                                                      5                 bit
+sample rate                                                     250               MS/s
+full-scale input, differential                                  0.8               Vpp
+peak DNL, worst of ten seeds                           0.76     0.76     0.93     LSB    extracted array
+peak INL, worst of ten seeds                           0.59     0.59     0.73     LSB    extracted array
+INL of the outermost transitions, no mismatch          0.020    0.027    0.035    LSB    extracted array
+SFDR, 23.44 MHz, 32-point record                       34.3     36.5     39.0     dBc    extracted array
+SNDR, 23.44 MHz, 32-point record                       30.5     30.6     31.5     dB     extracted array
+worst code error against the ideal code                1        1        1        LSB    extracted array
+SNDR, 39.8 MHz, 1024-point record, -0.5 dBFS           30.8     30.8     31.0     dB     model
+effective resolution bandwidth                         1325     1372     1939     MHz    model
+model against transistors, INL without mismatch        0.054    0.056    0.067    LSB    model
+differential input capacitance per side                220      241      264      fF     extracted array
+analog power, ladder included, converting              2.52     3.52     4.88     mW     extracted array
+T/H held gain                                          0.809    0.832    0.832    V/V    extracted array
+T/H held common mode                                   0.302    0.331    0.371    V      extracted array
+preamplifier gain at mid-scale                         1.58     1.75     1.88            extracted array
+array settled fraction at the strobe                   0.59     0.72     0.80            extracted array
+held-sample movement to the latest decision            0.11     0.74     1.55     LSB    extracted array
+T/H memory of a full-scale step                        0.008    0.068    0.148    LSB    extracted array
+bias loop gain at DC                                   -8.2     -8.0     -7.7     dB     schematic
+bias start-up time                                     0.10     0.17     0.23     us     schematic
+=====================================================  =======  =======  =======  =====  =====================
+
+The held-sample movement and the T/H memory are in LSB of the held input (about 21 mV). Four rows
+miss their limits and stand in the pending list with their attempts: peak DNL and peak INL (0.7 and 0.6 LSB, set by
+the comparators' offsets behind the array's gain at the strobe), the settled fraction (0.85) and
+the held-sample movement (0.25 held LSB). The design notes below give their causes and attempts.
+
+Timing
+------
+
+The sample is taken on the rising edge of ``clk``, delayed by the T/H's sampling delay. The hold
+lasts until about 0.4 ns after the falling edge, because the falling edge is stretched before it
+starts the next track phase. The array's output equalisers close for about 0.4 ns at the start of
+each track phase. The strobe fires from a ramp that tracks the bias current, and a 1 mV decision
+lands at least 0.2 ns before the first phase that disturbs the comparator inputs. The encoder registers ``therm`` on the next rising
+edge and presents ``code`` one cycle later, a latency of two cycles.
+
+=========================================================  =======  =======  =======  ====  =================================
+Event, after the rising edge of ``clk``                    min      typ      max      unit  source
+=========================================================  =======  =======  =======  ====  =================================
+sampling instant (T/H sampling delay)                      231      317      506      ps    ``convert``, extracted array
+strobe                                                     1.27     1.52     1.98     ns    ``comparator``, schematic clock
+1 mV decision after the strobe                             0.39     0.55     0.95     ns    ``comparator``, schematic
+latest comparator latch in the converting run              1.81     2.20     3.11     ns    ``convert``, extracted array
+margin of the latest 1 mV decision before a disturbance    0.24     0.73     0.96     ns    ``comparator``, row
+                                                                                            ``decision_margin``
+``therm`` registered by the encoder                                 4.0               ns    next rising edge
+``code`` presented                                                  8.0               ns    two cycles of latency
+=========================================================  =======  =======  =======  ====  =================================
+
+At typical the track phase starts about 0.4 ns after the falling edge of ``clk`` (about 2.4 ns), and
+``eq`` is high for its first 0.4 ns or so. The stretch of the falling edge is longer at slow_cold,
+where the sampling delay and the strobe are longest too. Minimum and maximum are over the three
+corners.
+
+Typical curves
+--------------
+
+Transition levels over the ten mismatch seeds at each corner (pale) and without mismatch (black),
+with the top edge of the transfer and the limits of the DNL and INL rows:
+
+.. image:: linearity.png
+
+Spectrum of the model's 1024-point record at 39.8 MHz, -0.5 dBFS, at typical, and its SNDR against
+input frequency at each corner:
+
+.. image:: model_spectrum.png
+
+.. image:: model_bandwidth.png
+
+The drawn preamplifier array:
+
+.. image:: gruvane_array.png
+
+The plots are drawn by ``doc/plots.py`` from the run folders of the clean-clone CI run of commit
+b89bea8 (transistor transitions from ``linearity``, with the array extracted, and the model's records
+from ``model``), and the array's picture by ``layout/plot_array.py`` (``make plots``).
+
+Design
+------
+
+Every block is one subcircuit in ``circuits/``, with the reasons for its sizes beside its devices.
+The failures met while a block was sized are kept under it as short notes, each with its cause and
+its fix or its present state. Rows named in them are the specification's and the project's rows of
+``signoff/gruvane.toml``.
+
+Track-and-hold
+~~~~~~~~~~~~~~
+
+Each side is a transmission-gate input switch, an NMOS source follower (120/0.2 um) with its sink
+(375/0.5 um on a filtered ``nbias``) and the sink's series switch (30/0.13 um), a 400 fF cmim hold
+capacitor with its bottom plate on vss, and a 10/0.13 um reset device from the hold node to vss. The
+PMOS half of the input switch has its n-well on the input, so it conducts without body effect near
+0.55 V at slow_cold. The sink switches open with ``trk``, before ``hld`` pulls the follower gates
+down, so the follower carries the last of its current into the hold node and stops itself, which
+lifts both sides alike. The follower's Vgs sets the held common mode, 0.30 to 0.37 V over the
+corners.
+
+A pulse made inside the cell from ``trk`` and ``trk_b`` turns the reset devices on for the first 0.2
+to 0.4 ns of each track phase. Both hold nodes fall towards vss, and every sample then settles from
+below through its follower, whatever the previous sample left. The reset fights the follower as it
+turns on, so the cell draws a current spike of 4 to 8 mA for about 0.2 ns at each track start
+(``th_step`` on the schematic), which the supply decoupling of the macro must absorb.
+
+Hold pedestal and held gain
+   In the first cut the sink switch followed ``hld`` through an inverter, so the follower gate was
+   pulled down before the sink stopped. The sink kept drawing a level-dependent current from the
+   hold node after the follower had cut off, the held gain fell to 0.71 to 0.81 and the held
+   transfer compressed by 3 to 5%. The sink switches now take ``trk``.
+
+Memory at slow_cold
+   A full-scale step from the previous sample left 2.7 held LSB at slow_cold (``th_step`` on the
+   first cut). The falling side slewed on its sink while its follower was off, and the slewing
+   source dragged the follower gate down, where both switch devices sit at their threshold near
+   0.55 V. Two, three and four times the sink, follower and switch current left 2.15, 1.28 and
+   1.09 LSB and pulled the held common mode down to 0.266 V. The reset pulse fixed it. A reset of 5,
+   7, 10 and 20 um left 0.31, 0.18, 0.14 and 0.20 LSB at slow_cold, so 10 um is used; a narrower one
+   does not reach the low side in time and a wider one fights the rising follower.
+
+Pedestal with a larger follower
+   A follower scaled by more than 1.5 dragged the hold node down through its gate-source capacitance
+   when ``hld`` pulled the gate low, and the held common mode fell to 0.21 to 0.27 V at slow_cold.
+   The follower, sink and switch are scaled by 1.5 at the first cut's current density.
+
+Reference ladder
+~~~~~~~~~~~~~~~~
+
+The ladder is sixteen 10/2.14 um rppd units of 62.5 ohm, about 1 kohm in all, with half segments of
+two parallel units at both ends, so tap k sits at vrb + (k - 1/2)(vrt - vrb)/16. The cell has no
+substrate port, and every resistor body goes to vrb, its lowest node.
+
+Preamplifier array
+~~~~~~~~~~~~~~~~~~
+
+Preamplifier k (k = 1 to 16) is a difference-differential stage. Pair A compares ``xp`` with tap k,
+pair B compares ``xn`` with tap 17 - k, and the drains are cross-connected, so its zero crossing sits
+at the differential threshold (2k - 17) LSB. Each pair is 6/0.4 um with its own 67/0.5 um tail at
+about 8.7 uA per device and its own n-well on its source. The loads are 0.5/33.5 um rppd of 17.3
+kohm to vss. Neighbouring preamplifier outputs are joined by two 0.5/25.1 um resistors (13 kohm each,
+1.5 R0 between neighbours) whose midpoint is the interpolated output, so transition j = 1 to 31 sits
+at (j - 16) LSB. Every output pair, interpolated ones included, has a 4/0.13 um NMOS equaliser driven
+by ``eq``.
+
+The interface amplifier at the top edge has a signal stage equal to preamplifier 16 and a shift
+stage that compares tap 15 with tap 16 (tap 2 with tap 1 on the other side). Its output crosses zero
+one preamplifier spacing beyond the top threshold, as a dummy would, while every gate stays on an
+in-range tap. NMOS sinks (23.3/1.6 um) at its outputs remove the shift stage's current, so that its
+load carries the same current as a preamplifier's. Its pairs are 8.49/0.566 um, the preamplifier
+pair scaled by the square root of two in width and length, so that two stages give one
+preamplifier's offset. It joins the edge preamplifier's outputs through the termination R_T =
+2 R1 - R0 (0.5/16.75 um, 8.7 kohm), and its own outputs drive no comparator. The bottom edge mirrors
+it.
+
+The array is drawn by ``layout/gruvane_array.py`` in common-centroid rows, checked in its own
+configuration (``signoff/gruvane_array.toml``: DRC, LVS, extraction and the mid-scale gain row) and
+simulated extracted wherever the converter's testbenches include it. Its area and wiring capacitance
+are in the README.
+
+Array output memory
+   The first convert run gave code errors of up to 5 LSB, because a preamplifier saturated by the
+   previous sample had not left its rail by the strobe. Equalisers across the odd outputs, closed
+   for the whole track phase, fixed it at typical. With the equalisers on a short pulse the
+   interpolated outputs, which reach balance only through the averaging resistors, kept the previous
+   sample (a settled fraction of -2.9 at typical in the first ``hold_phase`` run), so every output
+   now has its own equaliser.
+
+Array settling at the strobe
+   The outputs settle with a time constant of about 1.2 ns at typical (``hold_phase``), set by the
+   17 kohm loads and about 35 fF on each output node, of which the comparator input is about 19 fF in
+   reset. The attempts on ``settled_fraction``, each from ``hold_phase`` runs on the schematic:
+
+   =========  ===================================================================  =========  =========  =========
+   Attempt    Change                                                               typical    slow_cold  fast_hot
+   =========  ===================================================================  =========  =========  =========
+   1          equaliser pulse, every output equalised, 1 um wide 17.3 kohm loads   0.64       0.37       0.74
+   2          loads 0.5 um wide, pairs 6/0.4 um                                    0.72       0.42       not run
+   3          13 kohm loads at 23 uA, strobe 0.4 ns later                          0.80       0.50       0.93
+   4          17.3 kohm loads at 17 uA, strobe 0.4 ns later                        0.84       0.55       0.92
+   5          as 4 with the comparator resets of 1 um and its 8/0.13 um tail       0.84       0.73       0.91
+   =========  ===================================================================  =========  =========  =========
+
+   Attempt 3 pushed the pair current to 1.9 uA/um, and at slow_cold the tails left saturation: the
+   mid-scale DC gain fell from 1.5 to 0.5, so it was not kept. Up to attempt 4 the outputs at
+   slow_cold first moved away from the new sample for about 0.5 ns after the equalisers opened,
+   because of the comparators' slow reset (see the comparator's notes), which attempt 5 removed. At
+   slow_cold the pair sources still slew for about 0.8 ns after the T/H reset, and the drawn array
+   adds about 13 fF of wiring to every preamplifier output, so the extracted figures are lower than
+   these. Three further changes were tried on top of attempt 5 and not kept: pair n-wells on vdd
+   (0.76 at slow_cold, but the held sample moved by 0.32 held LSB there), an equaliser pulse
+   shortened by removing its load gate (0.85 and 0.74 at typical and slow_cold), and one shortened
+   further with 0.3 um inverters, which released the outputs before the resets ended and gave -0.11
+   at slow_cold. The row stays open.
+
+Transition errors
+   With the comparator offsets set to zero, the linearity testbench's own seeds gave 0.07 to 0.09
+   LSB of DNL at typical on the schematic, so the comparators, referred through the array's gain at
+   the strobe, set ``dnl_peak`` and ``inl_peak``. The attempts, from ``linearity`` runs with three
+   seeds on the schematic unless stated:
+
+   =========  ===================================================================  ===========================
+   Attempt    Change                                                               DNL peak over the seeds
+   =========  ===================================================================  ===========================
+   0          comparator of the first extracted sign-off run                       0.63 to 0.94 typical, 0.78
+                                                                                   and 0.94 slow_cold (two
+                                                                                   seeds, one failed its DC
+                                                                                   sweep)
+   1          comparator tail 8/0.13 um, latch PMOS wells on vdd                   0.47 to 0.63 typical
+   2          as 1 with 1 um comparator resets                                     0.48 to 0.61 slow_cold
+   3          as 2 with pairs of 7/0.4 um and interface pairs of 9.9/0.566 um      0.59 and 0.42 slow_cold
+                                                                                   (two seeds; 0.61 and 0.48
+                                                                                   for attempt 2)
+   =========  ===================================================================  ===========================
+
+   Attempt 3 raised the mid-scale DC gain by 5% and lowered the settled fraction by 2.5%, and the
+   input capacitance rose from 280 to 320 fF at fast_hot (``cin`` on the schematic), so it was not
+   kept. A comparator tail of 6/0.13 um lowered the offset by a further 5% and left 0.22 ns of
+   decision margin at slow_cold, and was not kept either. Attempt 2 is the present design.
+
+Headroom at the top edge
+   At ff, 70 C, 1.08 V the held common mode is 0.39 V and the top tap near 0.56 V, which leaves the
+   pair and tail of preamplifier 16 little room. The linearity testbench without mismatch at that
+   crossing keeps the outermost transitions within 0.04 LSB, so no change was made.
+
+Interface sink current
+   A 16/1.6 um sink on the shared ``nbias`` carried less than the shift stage's current at typical,
+   because ``nbias`` is set for a 0.5 um reference and the longer device has a lower threshold. The
+   sink was widened. The remaining spread over corners is common to both sinks of an amplifier, so
+   it moves only the interface amplifier's output common mode.
+
+Input capacitance at the held common mode
+   At the held common mode the first cut's array read 372 fF at fast_hot against 350 fF. The ``cin``
+   testbench now takes its common mode from a held sample of its own T/H and clock. Pairs of
+   6/0.5 um at the higher current read 364 fF on the schematic at fast_hot; 6/0.4 um pairs brought it
+   to 312 fF, at the cost of about 12% more pair offset.
+
+Comparator
+~~~~~~~~~~
+
+The comparator is a StrongARM latch with a PMOS input pair (16/0.25 um, n-well on vdd), an 8/0.13 um
+tail, NMOS reset devices of 1/0.13 um on all four internal nodes, one inverter on each latch node and
+a NAND SR latch, so ``q`` moves one gate after the latch node. The latch PMOS devices have their
+n-wells on vdd. The strobe is inverted inside the cell by one 6/3 um inverter.
+
+The inputs sit about 0.25 V above vss, so a tail that acts as a plain switch gives the pair a large
+overdrive and little gain before the latch takes over, and the latch mismatch then reaches the input
+almost unscaled. The narrower tail lowers the overdrive, and the body effect on the latch PMOS
+raises the voltage that the pair drains must reach before the latch fires. The resets are sized so
+that the reset is over before the equalisers open.
+
+Offset behind the array
+   The offset search (31 comparators behind 16 kohm and 40 fF, schematic, typical) gave 6.6 to
+   7.5 mV sigma over three seeds for the earlier comparator (16/0.13 tail, latch PMOS wells on their
+   sources). Switching the mismatch off device by device (seed 1) left 4.2 mV without the latch,
+   7.0 mV without the input pair and no change without the resets and output stages, so the latch
+   set most of it. Latch devices twice as wide changed nothing and twice as long were worse; a 32 um
+   pair halved the offset but doubled the load on the array outputs and broke the settling (0.35 at
+   typical). The latch PMOS wells on vdd gave 5.8 mV and with the 8/0.13 tail 5.3 mV; a 4/0.13 tail
+   gave 4.7 mV but took the slow_cold margin below 0.2 ns. The present comparator has 4.8 to 5.5 mV
+   at typical and 3.2 to 4.2 mV at slow_cold (three seeds, schematic), of which the latch is about
+   3.5 mV and the pair 2.6 mV.
+
+Slow reset kicking the array
+   With 0.3/0.13 um reset devices the pair drains took about 0.5 ns to fall after the strobe at
+   slow_cold, and their fall coupled through the input pair into the array outputs, which were
+   pulled about 0.4 V below their common mode and, carrying the last decision, moved away from the
+   new sample for about 0.5 ns after the equalisers opened. 1 um resets finish before the equalisers
+   open and raised the settled fraction at slow_cold from 0.54 to 0.73 (``hold_phase``, schematic);
+   2 um gave no more and cost decision time.
+
+SR latch hysteresis
+   The first NOR latch loaded the two latch nodes by different amounts depending on the stored
+   state, so the comparator kept its previous decision against 20 mV. An inverter on each latch node
+   now drives the SR latch, and the latch nodes see equal loads whatever the stored state.
+
+Input kickback
+   With a 20 kohm source the inputs rise by 0.1 to 0.2 V at every strobe edge, because the input
+   pair's channel charge forms from the input nodes once the tail turns on. Tying the pair's n-well
+   to vdd keeps the pair off during reset and saved 10% of the decision time. The kickback remains
+   and recovers with the preamplifier output time constant.
+
+Decision time at slow_cold
+   At slow_cold the latch thresholds add up to about 1.0 V against the 1.08 V supply less the tail
+   and input pair, and the first cut took 1.14 to 1.25 ns for 1 mV, of which four gates between the
+   latch node and ``q`` took 0.45 ns. One inverter per side and a NAND SR latch gave 1.07 ns, and a
+   16/0.13 um tail 0.91 ns (``comparator`` on the schematic). Wider tails, wider or shorter latch
+   NMOS devices, longer latch PMOS devices and lighter buffers were no faster. The present
+   8/0.13 um tail with 1 um resets takes 0.95 ns, traded for offset.
+
+Memory of unreset nodes
+   Leaving the pair drains unreset saved about 0.15 ns at slow_cold, but their residual charge
+   depends on the last decision and added about 2.5 mV of offset towards the opposite decision. The
+   resets stay. A testbench whose input alternates sign every period hides such memory, so offsets
+   are measured on a monotonic input.
+
+Kickback into the held sample
+   At the strobe the pair's common source climbs from about 0.45 V to 1.13 V within 50 ps, and the
+   pair enters triode with its whole channel formed before the latch resolves. Its gates draw that
+   charge from the array outputs, and the preamplifier pairs pass part of it, unequally, to the hold
+   nodes, which is what ``held_movement`` measures. With the comparator gates fed through ideal
+   buffers in a diagnostic run the movement fell to 0.05 to 0.11 held LSB, so the comparator's
+   charge is the whole excess. Seven attempts did not meet the row. In the comparator: a weak
+   always-on source on the tail node cut only 8 to 34% of the kick and raised the differential input
+   capacitance from 21 fF to 29 to 74 fF; cross-coupled neutralising devices cut the differential
+   part only and moved the held sample more; a capacitor bootstrapped from each input left a memory
+   in the next hold; a 7 to 12 fF capacitor from each input to the inverted strobe gave 0.3 to 0.5
+   held LSB at the cost of input capacitance and settling; and an 8/0.25 um pair with it met 0.25 at
+   two corners but doubled the offset to 8.9 mV. In the array (``hold_phase``, schematic, typical and
+   fast_hot, against 0.65 and 1.51 held LSB without them): PMOS dummies of half the pair width, gate
+   on each input and both ends on the opposite output, gave 0.81 and 1.71, and 12/0.13 um PMOS
+   cascodes between the pairs and the loads gave 0.96 and 1.68. At fast_hot a full-scale sample puts
+   one comparator input near 0.07 V, whose device then forms a channel of 1.2 V overdrive at the
+   strobe and lifts that array output by 0.55 V against 0.22 V on the other side, and the hold nodes
+   follow by 60 and 34 mV. The row stays open.
+
+Bias
+~~~~
+
+The bias is a beta multiplier in weak inversion. A 10/0.5 um NMOS diode sets ``nbias`` and a
+40/0.5 um PMOS diode (ng=4) sets ``pbias``. The second NMOS is four times wider and has a 1/26 um
+rppd resistor in its source. Each branch carries about 10.8 uA at typical. Consumers mirror it with
+their own W/L at L = 0.5 um, so the NMOS density is about 1.1 uA/um and the PMOS density about
+0.27 uA/um at typical.
+
+A start-up leg is always active. A long PMOS (0.15/10 um) holds the gate of a 1/0.5 um NMOS high,
+which pulls ``pbias`` down until ``nbias`` turns on a 4/0.5 um sense device. The zero-current state
+is therefore no solution of the DC equations, and the operating point lands in the conducting state
+without a nodeset. In the conducting state the leg draws below 10 nA. Both bias nets carry 1 pF of
+cmim decoupling.
+
+The loop is opened at the gate of the mirror PMOS for the loop gain testbench, because the core is a
+subcircuit of its own with that gate as a port. Both the loop gain and the start-up testbenches first
+check that the DC operating point is the conducting one: the resistor of a conducting core carries
+n Ut ln 4, with n between 1 and 3, at the simulated temperature.
+
+Start-up without the start-up leg
+   Without the leg the DC operating point still found the conducting state, but a 10 ns supply ramp
+   left the core at its leakage current for 3.5 us. The start-up testbench therefore takes the final
+   current from the DC operating point at full supply and fails unless both ramps end within 2% of
+   it.
+
+Conducting state judged from the supply
+   The first start-up and loop gain testbenches compared the reference current with a design value
+   chosen from the supply voltage. At ss, 70 C, 1.08 V the current is 9.8 uA, 1.29 times the value
+   guessed from its supply, so that check would have failed a working core. The check now uses the
+   resistor's drop in thermal voltages, which reads 1.65 to 2.14 at the three corners and the six
+   crossings (``bias_loop`` on the schematic).
+
+Clock
+~~~~~
+
+The clock input is buffered twice. The falling edge of the buffered clock is delayed by two
+long-channel inverters, and a NOR gate of the clock and its delayed copy gives a stretched clock
+whose rising edge follows ``clk`` and whose falling edge comes about 0.4 ns later. Two NOR gates,
+each waiting for the other phase to fall, make non-overlapping track (``trk``) and hold (``hld``)
+phases from it, so the follower pull-down never conducts while the input switch is closed. ``trk_b``
+is driven from the same node as ``trk`` through one weak stage, so that its edge lands within 10 ps
+of ``trk``.
+
+The equaliser pulse ``eq`` is the AND of ``trk`` and an inverted copy of ``trk`` delayed by three
+long-channel inverters. It closes the array's output equalisers for about 0.4 ns at the start of
+each track phase, while the T/H resets and slews to the new sample.
+
+The strobe delay is a ramp precharged to vdd while the stretched clock is low and discharged after
+the rising edge by a sink mirrored from ``nbias``. A ratioed detector trips a little above the NMOS
+threshold and drives a tapered chain onto the strobe net. The sink current falls at slow_cold and
+rises at fast_hot, and the drop from vdd to the detector threshold moves with vdd - vtn in the same
+direction, which cancels most of the spread. The strobe falls, and the comparators reset, with the
+stretched clock. ``clk_enc`` is ``clk`` through two further inverters.
+
+The order of events in a period has a row for each step: the T/H settles within the track phase
+(``th_memory``), the array reaches most of its DC output by the strobe (``settled_fraction``), every
+1 mV decision lands 0.2 ns before ``trk``, ``eq`` or the strobe's fall disturbs it
+(``decision_margin``), and the held sample stays put until the latest decision
+(``held_movement``).
+
+Latest decision after the next sample
+   In the first cut the hold ended with the falling clock edge, and at slow_cold the latest 1 mV
+   decision (2.72 ns after the rising edge) came after ``trk`` had risen and closed the equalisers.
+   The falling edge is now stretched by about 0.4 ns before it starts the track phase.
+
+Equaliser pulse too long at slow_cold
+   The first equaliser pulse, three inverters loaded by 1/0.5 um gate capacitors, lasted 0.85 ns at
+   typical and ran past the next rising edge at slow_cold. Only the first stage is loaded now, with a
+   0.5/0.4 um gate.
+
+Strobe delay spread
+   A ramp discharged by the bias current to an ordinary inverter threshold gave 0.97 to 1.95 ns over
+   corners, because the bias current moves by a factor of two. The detector now trips a little above
+   vtn, which compensates most of it, but the spread is still a factor of 1.55.
+
+Detector pull-up and feedback
+   A detector pull-up of L = 0.13 um on ``pbias`` never turned on, because ``pbias`` is set for
+   L = 0.5 um devices and the short PMOS has a higher threshold, so the detector is a ratioed inverter
+   with a fixed weak pull-up. A 2 um feedback PMOS on it made a latch with two DC states, and the
+   operating point failed at slow_cold; the feedback device is 0.6 um, weaker than the detector NMOS
+   at every corner.
+
+Strobe moved later
+   With the strobe at 1.2 ns after the clock at typical, the array reached 0.72 of its DC output at
+   typical and 0.42 at slow_cold. A ramp capacitor of 3.2/1.1 um instead of 2/1.1 um moved the strobe
+   by about 0.4 ns at every corner, but on the extracted array it left the slowest 1 mV decision at
+   slow_cold only 0.16 ns before the next track phase. The capacitor is 2.9/1.1 um, which gives back
+   about 0.1 ns of that margin.
+
+Testbenches
+~~~~~~~~~~~
+
+The testbenches measure the converter as it runs, on its own clock phases, and each transient starts
+from the bias's DC operating point and fails where the reference at its first time point differs
+from it by more than 2%.
+
+``convert`` runs two ngspice passes over the whole converter. The first holds +fs/2, -fs/2 after a
+step, -fs/2 repeated, +fs/2 after a step, +fs/4, -fs/4 and 0, reads each held level 50 ps before its
+strobe, fits the held gain and offset over all seven, takes the sampling delay from a 0.1 V/ns ramp
+through zero, and fails where the fitted offset exceeds 2 mV, since the run has no mismatch. The
+second sets the ladder from that fit and converts the 23.4375 MHz sine. The thermometer outputs are
+read against vdd/2 at every rising edge of ``clk_enc`` and replayed through the encoder RTL in Icarus
+(``benches/encoder_replay.sv``). ``codes`` runs the same first pass and then, after three settling
+cycles, the staircase through all 32 code centres, at typical.
+
+``linearity`` holds +fs, -fs and +2.5 LSB with the comparators on the array, takes the ladder and
+common mode from the held levels, measures the settled fraction of outputs 15 to 17 at the strobe
+against a DC sweep at the same ladder, and sweeps the array. A second pass strobes the 31
+comparators alone through 16 kohm and 40 fF per side at the array's output common mode, and finds
+each offset by successive approximation over six strobes. Each offset is referred to the array
+input through the DC gain at its crossing times the settled fraction.
+
+``hold_phase`` holds +fs, -2.5 LSB, -fs and +2.5 LSB on the T/H, array and comparators, and prints
+the settled fraction after each full scale and the largest move of the held sample between a
+full-scale strobe and the latest decision that follows it. ``comparator`` feeds each of 31
+comparators on its own strobe tree 1 mV through 16 kohm and 40 fF per side. ``th_step`` steps the
+T/H with its clock block and the array as load.
+
+One Icarus run per ngspice process
+   The first convert testbench changed the ladder with ``alterparam`` and ``reset`` between two
+   analyses, and the second stopped with "This VVP simulation has already run and can not be
+   reused": an Icarus image under ``d_cosim`` runs once in an ngspice process. The testbenches with
+   two passes run two ngspice processes on the same cells, netlist and corner header.
+
+Thirty-three bits in one port
+   A single 33-bit input vector on the Icarus side of ``d_cosim`` corrupted the encoder's inputs,
+   because the Icarus interface holds each port in 32 bits. The cosimulation wrapper has the clock
+   and reset in a port of their own ahead of the thermometer code.
+
+Run time of the converting transient
+   The first converting run did not finish within 20 minutes at typical with ``reltol=1e-4``; the
+   converting runs use the KLU solver and ``reltol=1e-3``, and the staircase became a testbench of its
+   own. On the extracted array signoff ties the floating body node of each extracted resistor unit
+   to ground through 1e15 ohm, and with 486 units the solver crawled; ``.option rshunt=1e12`` in
+   every deck that holds the array brought ``convert`` to 23 to 28 minutes a corner. The encoder
+   under ``d_cosim`` cost most of the rest, because ngspice reduces ``trtol`` to 1 for XSPICE
+   devices (3723 time points against 2149 in a 42 ns run). The converting run now has no XSPICE
+   device and replays the thermometer words after it, which gives the same codes as ``d_cosim``; it
+   sets ``trtol=3``, because at the default of 7 one record sample 1 mV above the top threshold
+   converted to 30 instead of 31.
+
+Sampling delay before the edge
+   The measurement code first took the sampling delay as lying between zero and one period. With a
+   scratch clock it measured -76 ps, because the follower's tracking lag is longer than the delay of
+   the track switch. The delay is now accepted within half a period either way.
+
+Held levels read after the kickback
+   The first cut read its held levels 1.25 ns after each edge, after the strobe, where the
+   comparators' kickback had already moved them at fast_hot. Each level is now read 50 ps before its
+   own strobe, and the fit spans both step directions and repeated levels.
+
+False comparator offsets at reltol 1e-3
+   With ``reltol=1e-3`` the offset search without mismatch found offsets of up to 4.7 mV at typical,
+   of one sign for comparators that had last seen a positive input and of the other for the rest;
+   with ``reltol=1e-4`` the same deck found 0.8 mV. The offset search runs at ``1e-4``. ``convert``
+   runs at ``1e-3`` for its length, so decisions within a few mV of a threshold carry that error
+   there.
+
+Offsets behind the array's output impedance
+   Behind 16 kohm and 40 fF, about the array's output node, the largest offsets of two seeds were
+   15.7 and 19.3 mV, against 9.3 and 10.0 mV behind 14 kohm and a few fF, because the comparator's
+   differential kickback decays more slowly on the heavier node. The search runs behind the heavier
+   node.
+
+Operating point of the first DC sweep
+   At slow_cold one mismatch draw failed the operating point of the first DC sweep of ``linearity``
+   after the ladder and the forced inputs had been altered. A ``.nodeset`` of 0.33 V on ``nbias`` and
+   0.65 V on ``pbias``, the slow_cold operating point, lets it converge; the bias start check of every
+   run still compares the reference with its own DC value.
+
+Comparisons in ngspice control blocks
+   Inside ``.control`` a ``>`` is read as an output redirection, so the testbenches use ``gt``,
+   ``lt`` and ``ge``.
+
+Real-number model
+-----------------
+
+``model/gruvane_adc_model.sv`` is a real-number SystemVerilog model of the whole converter for
+chip-level simulation. Its ports are those of the macro with the encoder inside: ``vinp``, ``vinn``,
+``vrt`` and ``vrb`` as ``real``, ``clk`` and ``rst_n``, and ``therm[30:0]`` and ``code[4:0]``. The
+encoder is the RTL itself. Its parameters are read at start from the file named by the plusarg
+``+params``, one ``name value`` per line in SI units, and a missing, repeated, unknown or unreadable
+name stops the simulation.
+
+The model works in the held-sample domain with these equations, where v is the differential pin
+input and vh the held sample:
+
+=====================  ====================================================================================
+Block                  Equation
+=====================  ====================================================================================
+T/H                    v passes a single pole at ``th_bandwidth``, integrated in 10 ps steps, is sampled
+                       ``th_delay`` after the rising clock edge and held:
+                       vh = ``th_gain`` (v + ``th_cubic`` v^3) + ``th_offset`` + noise of ``th_noise`` rms
+ladder                 tap_k = vrb + (``ladder_end`` + k - 1)(vrt - vrb)/(2 ``ladder_end`` + 15), and
+                       preamplifier k's reference vref_k = tap_k - tap_(17-k)
+preamplifier k         I_k = ``pre_current`` tanh((vh - vref_k - ``pre_offset``\ k)/``pre_width``) into node 2k - 1
+interface amplifiers   I_top = ``if_current`` tanh((vh - vref_16)/``if_width``) - ``if_shift`` into node 32,
+                       I_bot = ``if_current`` tanh((vh - vref_1)/``if_width``) + ``if_shift`` into node 0
+network                ``r_load`` from nodes 0, 1, 3, ... 31 and 32 to ground, ``r_interp`` between nodes j
+                       and j + 1, ``r_term`` between nodes 0 and 1 and between 31 and 32; the conductance
+                       matrix is inverted once at start and gives the 31 output voltages v_j
+comparator j           high when ``settled_fraction`` v_j + noise of ``cmp_noise`` rms > ``cmp_offset``\ j,
+                       random where it lies within ``cmp_window`` of it, presented ``strobe_delay`` after
+                       the clock edge on therm[j-1]
+=====================  ====================================================================================
+
+Every transition level therefore comes out of the network's solution and is a prediction of the
+transistors' DC transfer, not a copy of it. The noise terms are seeded by ``+seed``.
+
+The ``model`` testbench (``benches/model.py``) measures every parameter at the corner that it runs
+at, on the cells that signoff supplies, with the drawn array extracted, and without mismatch:
+
+======================================  ===================================================================
+Parameters                              Measured by
+======================================  ===================================================================
+th_gain, th_cubic, th_offset            seven held levels through the T/H clocked in the converter
+                                        (the first pass of ``convert``), fitted with a cubic
+th_delay                                a 0.1 V/ns ramp through the T/H, plus the lag of the tracking pole
+th_bandwidth                            AC of the T/H in track with the array as its load
+th_noise                                ``.noise`` of the T/H in track, integrated over frequency; an
+                                        estimate of the sampled noise, because ngspice has no periodic
+                                        noise analysis
+ladder_end                              DC tap voltages of the ladder cell
+pre_current, pre_width, pre_offset      one DC sweep of sixteen schematic preamplifiers on the ladder taps,
+                                        outputs held at the array's output common mode, so the
+                                        differential current is the Norton current; one tanh fitted to
+                                        the middle eight, one offset each
+if_current, if_width, if_shift          the same sweep of the two interface amplifiers
+r_load, r_interp, r_term                the drawn array with every amplifier off and 10 uA injected at
+                                        outputs 1, 16 and 31 in turn, fitted to the same network
+settled_fraction, cmp_offset            the ``linearity`` passes without mismatch (array outputs at the
+                                        strobe, offset search of the 31 comparators)
+cmp_noise                               ``.noise`` of the array output at mid-scale, integrated up to the
+                                        bandwidth of the comparator's decision time; the comparator's own
+                                        noise is left out
+cmp_window, strobe_delay                decision times of 1 mV and 0.1 mV inputs on the strobe tree, which
+                                        give the regeneration time constant, and the time left before reset
+======================================  ===================================================================
+
+The testbench then runs the model in Icarus: a 1024-point coherent record at 163 cycles (39.8 MHz)
+at -0.5 dBFS after eight settling cycles for ``sndr_db``; a static ramp in 0.25 mV steps, without
+the noise terms, whose transitions, referred to the array input through the model's own T/H, give
+the model's INL; and undersampled tones of 163 + 1024 m cycles, which keep the quantization pattern
+of the first record, until the SNDR falls 3 dB below it for ``erbw_mhz``. ``inl_error_lsb`` is the
+largest difference between the model's and the transistors' INL over the 31 transitions, which is
+stricter than the difference of the two peaks. The transistors' INL comes from the same
+``linearity`` passes.
+
+The main error of the model is the single tanh for all sixteen preamplifiers, whose gain falls by 7
+to 14% towards the edges on the transistors, and which tilts the model's INL slightly against the
+transistors'.
+
+The parameters that the ``model`` testbench measured in that run:
+
+=======================================  ==========  ==========  ==========
+Parameter                                typical     slow_cold   fast_hot
+=======================================  ==========  ==========  ==========
+th_gain                                  0.8300      0.8248      0.8467
+th_cubic (1/V^2)                         0.051       0.008       -0.135
+th_offset (mV)                           0.21        0.55        -0.01
+th_delay (ps)                            432         652         318
+th_bandwidth (MHz)                       1408        1095        1742
+th_noise (uV rms)                        208         200         209
+ladder_end                               0.500       0.500       0.500
+pre_current (uA)                         31.6        20.7        48.9
+pre_width (mV)                           289         228         383
+pre_offset, largest (uV)                 1           1           1
+r_load (kohm)                            17.57       19.21       16.04
+r_interp (kohm)                          13.18       14.41       11.94
+r_term (kohm)                            8.76        9.60        7.51
+if_current (uA)                          30.1        20.2        45.6
+if_width (mV)                            264         217         339
+if_shift (uA)                            4.40        3.61        5.11
+settled_fraction                         0.719       0.586       0.799
+cmp_offset, every comparator (mV)        -0.49       0.45        -0.50
+cmp_noise (uV rms)                       549         474         618
+cmp_window (V)                           4e-15       7e-7        7e-24
+strobe_delay (ns)                        1.530       2.003       1.259
+=======================================  ==========  ==========  ==========
+
+Encoder
+-------
+
+The encoder ``rtl/gruvane_encoder.sv`` registers ``therm``, marks the one position where two ones are
+followed by a zero (a three-input AND, with ones assumed below the first bit and a zero above the
+last), and encodes that one-hot word with a ROM into a registered ``code``. Where no bit is hot the
+code is 0. A single bubble next to the transition (a zero between two ones) is therefore corrected
+to the code below it.
+
+===========  =====  ========================================================  ====================
+Register     Bits   Contents                                                  Reset (rst_n low)
+===========  =====  ========================================================  ====================
+therm_q      31     ``therm`` at the rising edge of ``clk``                   all zero
+code         5      binary position of the hot bit of ``therm_q``             0
+===========  =====  ========================================================  ====================
+
+Reset is asynchronous and active low, and acts on the falling edge of ``rst_n``. A testbench that
+starts with ``rst_n`` already low sees unknown codes until the first clock edge, so the encoder's
+testbenches drive the reset low at time zero.
+
+The encoder goes through the kit's stock OpenROAD flow by ``flow/run.sh``, with the settings of
+``flow/config.mk``: a 4 ns clock, repair at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners, a 150 um square die, a clock tree with clusters of eight, and fill cells without
+decap. After routing, the layout is checked for DRC markers, antenna violations and unrouted nets,
+and timed in OpenROAD at each corner alone with a 5% derate on cells and nets (0.95 early, 1.05
+late) and the wire capacitance scaled by 1.12 at slow and 0.88 at fast. ``therm`` arrives 3.2 ns
+after the clock at the latest (the latest comparator latched at 3.11 ns at slow_cold in the
+converting run, plus the wiring across the array) and holds for at least 1.0 ns, and ``code`` leaves half the period to its consumer.
+``rst_n`` is asynchronous, with its release bounded to one period.
+
+In the clean-clone CI run the routed encoder had no DRC, antenna or routing violation, and its
+worst slack, of setup and hold together, was 0.251 ns at the slow corner and 0.107 ns at the fast
+corner. The slow corner is set by a ``therm`` input against its 3.2 ns budget, the fast corner by
+the hold of ``code`` into its port.
