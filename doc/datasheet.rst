@@ -64,7 +64,7 @@ input common mode                         0.75                                 V
 full-scale input, differential            0.8 peak-to-peak                     V
 ladder span vrt - vrb                     half the held peak-to-peak span      V
 ladder centre (vrt + vrb)/2               the held common mode                 V
-clock                                     250, 50% duty, 50 ps edges           MHz
+clock frequency (50% duty, 50 ps edges)   250                                  MHz
 input source impedance                    50 per side                          ohm
 ========================================  ===================================  =========
 
