@@ -705,6 +705,16 @@ Reset is asynchronous and active low, and acts on the falling edge of ``rst_n``.
 starts with ``rst_n`` already low sees unknown codes until the first clock edge, so the encoder's
 testbenches drive the reset low at time zero.
 
+The logic testbench (``benches/logic_tb.sv``) drives the encoder from the real-number model with
+round design values. A ramp of 102 samples visits every code, each sample at least 1/6 LSB from a
+transition, and a 32-sample sine of seven cycles keeps every sample at least 0.22 LSB from one, so
+every output code is compared with the ideal code of its input. A second model instance, whose
+comparator 16 has an offset that puts its transition half an LSB above its upper neighbour's, is
+ramped through the resulting 1-0-1 bubble, and each code is compared with the code that a
+three-input corrector gives for the thermometer word two cycles earlier. ``rst_n`` is asserted in
+the middle of a run, and every output bit is checked for unknown values at every clock edge from
+then on.
+
 The encoder goes through the kit's stock OpenROAD flow by ``flow/run.sh``, with the settings of
 ``flow/config.mk``: a 4 ns clock, repair at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
 Liberty corners, a 150 um square die, a clock tree with clusters of eight, and fill cells without
