@@ -114,7 +114,9 @@ configuration about 80 s; the whole `.ci/run` took 56 minutes 32 seconds, agains
 that the project aims at. signoff runs the 33 linearity samples before the converting runs, which
 then take the last 20 minutes or so. With the model and flow runs added, `convert` and `model` ran
 past a third of the time limits set then (60 and 18 minutes), so the limits of `convert`, `codes`
-and `model` are now 75, 75 and 25 minutes.
+and `model` are now 75, 75 and 25 minutes. A second clean-clone `.ci/run`, of commit 9c61274 with
+those limits, gave every figure exactly as above in 52 minutes: `convert` 1,009 to 1,176 s, `codes`
+953 s and `model` 412 to 449 s, each within a third of its limit.
 
 ## Commands
 
