@@ -50,6 +50,19 @@ def _curve(x, y, name, minimum=5):
     return x, y
 
 
+def _falls_below(frequency, level, limit, never, at_first):
+    """Frequency where a level in dB first falls below the limit, interpolated in log frequency between the
+    last point above and the first point below."""
+    below = np.flatnonzero(level < limit)
+    if below.size == 0:
+        raise MeasureError(never)
+    k = below[0]
+    if k == 0:
+        raise MeasureError(at_first)
+    fraction = (level[k - 1] - limit) / (level[k - 1] - level[k])
+    return float(np.exp(np.log(frequency[k - 1]) + fraction * np.log(frequency[k] / frequency[k - 1])))
+
+
 def fit_tanh(x, y, name="curve"):
     """Amplitude, width and centre of y = a tanh((x - centre) / width)."""
     x, y = _curve(x, y, name)
@@ -199,14 +212,9 @@ def bandwidth(frequency, magnitude):
     """Frequency where the magnitude falls 3 dB below its value at the lowest frequency."""
     frequency, magnitude = _curve(frequency, np.abs(as_vector(magnitude, "magnitude")), "response")
     level = 20 * np.log10(magnitude / magnitude[0])
-    below = np.flatnonzero(level < -3.0103)
-    if below.size == 0:
-        raise MeasureError(f"response: never falls 3 dB up to {frequency[-1]:.4g} Hz")
-    k = below[0]
-    if k == 0:
-        raise MeasureError("response: already 3 dB down at the lowest frequency")
-    fraction = (-3.0103 - level[k - 1]) / (level[k] - level[k - 1])
-    return float(np.exp(np.log(frequency[k - 1]) + fraction * np.log(frequency[k] / frequency[k - 1])))
+    return _falls_below(frequency, level, -3.0103,
+                        f"response: never falls 3 dB up to {frequency[-1]:.4g} Hz",
+                        "response: already 3 dB down at the lowest frequency")
 
 
 def integrated_noise(frequency, density, stop=None):
@@ -275,12 +283,6 @@ def erbw(frequency, sndr, reference):
     point above and the first point below; raises where it never falls."""
     frequency, sndr = _curve(frequency, sndr, "SNDR", minimum=2)
     reference = as_number(reference, "reference SNDR")
-    limit = reference - 3
-    below = np.flatnonzero(sndr < limit)
-    if below.size == 0:
-        raise MeasureError(f"SNDR stays within 3 dB of {reference:.2f} dB up to {frequency[-1] / 1e6:.1f} MHz")
-    k = below[0]
-    if k == 0:
-        raise MeasureError(f"SNDR is already 3 dB below {reference:.2f} dB at {frequency[0] / 1e6:.1f} MHz")
-    fraction = (sndr[k - 1] - limit) / (sndr[k - 1] - sndr[k])
-    return float(np.exp(np.log(frequency[k - 1]) + fraction * np.log(frequency[k] / frequency[k - 1])))
+    return _falls_below(frequency, sndr, reference - 3,
+                        f"SNDR stays within 3 dB of {reference:.2f} dB up to {frequency[-1] / 1e6:.1f} MHz",
+                        f"SNDR is already 3 dB below {reference:.2f} dB at {frequency[0] / 1e6:.1f} MHz")
