@@ -21,12 +21,13 @@ build/rtl/encoder_replay.vvp: benches/encoder_replay.sv rtl/gruvane_encoder.sv
 
 rtl: build/rtl/gruvane_encoder_cosim.vvp build/rtl/encoder_replay.vvp
 
-# real-number model under its driver, which the model bench runs with its own plusargs
+# real-number model under its driver, for runs by hand; the model bench compiles its own image in its
+# run folder
 build/model/gruvane_model_tb.vvp: model/gruvane_model_tb.sv model/gruvane_adc_model.sv rtl/gruvane_encoder.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s gruvane_model_tb -o $@ $^
 
-# logic bench around the model, run with +params and +bubble_params
+# logic bench around the model, run with +params and +bubble_params by tests/rtl/run.sh
 build/model/logic_tb.vvp: benches/logic_tb.sv model/gruvane_adc_model.sv rtl/gruvane_encoder.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s logic_tb -o $@ $^
@@ -48,7 +49,7 @@ plots: build/gds/gruvane_array.gds
 
 test: test-rtl test-measure
 
-test-rtl: rtl
+test-rtl: rtl model
 	tests/rtl/run.sh
 
 test-measure:
@@ -59,14 +60,14 @@ convert: rtl layout
 	signoff sim signoff/gruvane.toml convert --corner $(CORNER)
 
 # one bench at one corner while designing: make bench BENCH=linearity CORNER=slow_cold
-bench: rtl model layout
+bench: rtl layout
 	signoff sim signoff/gruvane.toml $(BENCH) --corner $(CORNER)
 
 # encoder through the stock OpenROAD flow, timed at the slow and fast corners
 flow:
 	flow/run.sh build/flow
 
-signoff: rtl model layout
+signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -31,9 +31,7 @@ fi
 
 # encoder under d_cosim in ngspice
 log=$build/cosim_smoke.log
-if iverilog -g2012 -s gruvane_encoder_cosim -o "$build/gruvane_encoder_cosim.vvp" \
-    rtl/gruvane_encoder_cosim.sv rtl/gruvane_encoder.sv > "$log" 2>&1 \
-    && ngspice -b tests/cases/cosim_smoke.sp >> "$log" 2>&1; then
+if [ -f "$build/gruvane_encoder_cosim.vvp" ] && ngspice -b tests/cases/cosim_smoke.sp > "$log" 2>&1; then
   grep -E '^wrong code|^Error' "$log" | head -20
   checks=$(sed -n 's/^cosim_checks = \([0-9]*\)$/\1/p' "$log")
   errors=$(sed -n 's/^cosim_errors = \([0-9]*\)$/\1/p' "$log")
@@ -46,7 +44,7 @@ if iverilog -g2012 -s gruvane_encoder_cosim -o "$build/gruvane_encoder_cosim.vvp
     failed=$((failed + 1))
   fi
 else
-  echo "cosim smoke: build or ngspice run failed, see $log"
+  echo "cosim smoke: no image from make or ngspice run failed, see $log"
   failed=$((failed + 1))
 fi
 
@@ -65,9 +63,8 @@ cat > "$words" <<'EOF'
 EOF
 { echo 7; tail -n +2 "$words"; } > "$short"
 expected="00000 00000 00011 11111 00100 00000"
-if iverilog -g2012 -Wall -s encoder_replay -o "$build/encoder_replay.vvp" benches/encoder_replay.sv \
-    rtl/gruvane_encoder.sv > "$log" 2>&1 \
-    && vvp -n "$build/encoder_replay.vvp" "+words=$words" > "$build/encoder_replay.out" 2>> "$log"; then
+if [ -f "$build/encoder_replay.vvp" ] \
+    && vvp -n "$build/encoder_replay.vvp" "+words=$words" > "$build/encoder_replay.out" 2> "$log"; then
   codes=$(tr '\n' ' ' < "$build/encoder_replay.out" | sed 's/ $//')
   if [ "$codes" = "$expected" ]; then
     passed=$((passed + 1))
@@ -83,16 +80,14 @@ if iverilog -g2012 -Wall -s encoder_replay -o "$build/encoder_replay.vvp" benche
     passed=$((passed + 1))
   fi
 else
-  echo "encoder replay: build or run failed, see $log"
+  echo "encoder replay: no image from make or run failed, see $log"
   failed=$((failed + 1))
 fi
 
 # logic bench: the encoder behind the real-number model, with its reset test
 log=$build/logic_tb.log
-if iverilog -g2012 -Wall -s logic_tb -o "$build/logic_tb.vvp" benches/logic_tb.sv model/gruvane_adc_model.sv \
-    rtl/gruvane_encoder.sv > "$log" 2>&1 \
-    && vvp -n "$build/logic_tb.vvp" +params=tests/cases/model_nominal.params \
-    +bubble_params=tests/cases/model_bubble.params >> "$log" 2>&1; then
+if [ -f build/model/logic_tb.vvp ] && vvp -n build/model/logic_tb.vvp +params=tests/cases/model_nominal.params \
+    +bubble_params=tests/cases/model_bubble.params > "$log" 2>&1; then
   grep -E '^FAIL' "$log" | head -20
   checks=$(sed -n 's/^checks = \([0-9]*\)$/\1/p' "$log")
   mismatches=$(sed -n 's/^failures = \([0-9]*\)$/\1/p' "$log")
@@ -109,7 +104,7 @@ if iverilog -g2012 -Wall -s logic_tb -o "$build/logic_tb.vvp" benches/logic_tb.s
     failed=$((failed + 1))
   fi
 else
-  echo "logic bench: build or run failed, see $log"
+  echo "logic bench: no image from make or run failed, see $log"
   failed=$((failed + 1))
 fi
 
