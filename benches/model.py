@@ -127,9 +127,7 @@ def decision_pass(folder, output_common, vdd):
     """Decision times of a large and a small input after the strobe, and the time left before the reset."""
     text = passes.simulate(folder, "decision", "gruvane model, comparator decisions", [deck("model_decision.sp")],
                            [("cmout", output_common), ("large", LARGE), ("small", SMALL)])
-    error = abs(logged(text, "vref_first_v") / logged(text, "vref_op_v") - 1)
-    if error > linearity.BIAS_START_LIMIT:
-        raise MeasureError(f"decision: bias reference at the first time point {100 * error:.2f}% off its DC value")
+    error = linearity.bias_start(text, "decision")
     path = folder / "decision.dat"
     table = read_table(path)
     times = column(table, "time", path)
