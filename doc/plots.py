@@ -10,10 +10,12 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from gruvane_measure import MeasureError  # noqa: E402
 from gruvane_measure.linearity import inl_dnl  # noqa: E402
 from gruvane_measure.spectrum import coherent_bins  # noqa: E402
+from passes import logged  # noqa: E402
 
 CORNERS = ("typical", "slow_cold", "fast_hot")
 SEEDS = 10
@@ -28,13 +30,6 @@ def logged_line(path, label):
     if not found:
         raise MeasureError(f"{path}: no line '{label}'")
     return np.array([float(value) for value in found[-1].split()])
-
-
-def logged_value(path, name):
-    found = re.findall(rf"(?m)^{name}\s*=\s*(\S+)\s*$", path.read_text(errors="replace"))
-    if not found:
-        raise MeasureError(f"{path}: no value of {name}")
-    return float(found[-1])
 
 
 def levels(run):
@@ -100,7 +95,8 @@ def spectrum(signoff, out):
     axis.set_xlim(0, RATE_MHZ / 2)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("power (dBc)")
-    axis.set_title(f"model, typical, 1024 points, SNDR {logged_value(run / 'command.log', 'sndr_db'):.1f} dB")
+    sndr = logged((run / "command.log").read_text(errors="replace"), "sndr_db")
+    axis.set_title(f"model, typical, 1024 points, SNDR {sndr:.1f} dB")
     axis.grid(True, linewidth=0.3)
     figure.tight_layout()
     figure.savefig(out / "model_spectrum.png", dpi=DPI)
@@ -112,12 +108,13 @@ def bandwidth(signoff, out):
     figure, axis = plt.subplots(figsize=(6.4, 3.6))
     for corner in CORNERS:
         path = signoff / "spec" / "model" / corner / "command.log"
-        found = re.findall(r"(?m)^erbw points \(MHz, dB\):\s*(.*)$", path.read_text(errors="replace"))
+        text = path.read_text(errors="replace")
+        found = re.findall(r"(?m)^erbw points \(MHz, dB\):\s*(.*)$", text)
         if not found:
             raise MeasureError(f"{path}: no line of erbw points")
         points = np.array([[float(value) for value in pair.split(":")] for pair in found[-1].split()])
         axis.plot(points[:, 0], points[:, 1], marker="o", markersize=3, linewidth=1,
-                  label=f"{corner}, ERBW {logged_value(path, 'erbw_mhz'):.0f} MHz")
+                  label=f"{corner}, ERBW {logged(text, 'erbw_mhz'):.0f} MHz")
     axis.axhline(28, color="tab:red", linewidth=0.8, linestyle="--")
     axis.set_xlabel("input frequency (MHz)")
     axis.set_ylabel("SNDR (dB)")
