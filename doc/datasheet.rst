@@ -319,6 +319,15 @@ Interface sink current
    sink was widened. The remaining spread over corners is common to both sinks of an amplifier, so
    it moves only the interface amplifier's output common mode.
 
+Edge and the termination
+   The planned termination fault, both terminations drawn at the averaging resistors' length
+   (13 kohm instead of 8.7), moved the outermost transitions only to 0.13 LSB on the transistors and
+   0.11 LSB in the model (``model`` at typical on a patched copy), because the interface amplifier's
+   shift stage sets the edge and the termination only trims it. The model gives 0.27 LSB with no
+   termination resistance, 0.39 LSB at 35 kohm and 0.92 LSB with the interface amplifier left out.
+   The planted fault is therefore the sign slip 2 R1 + R0 (44 kohm), which gives 0.45 LSB and is
+   caught by ``model_inl_edge``.
+
 Input capacitance at the held common mode
    At the held common mode the first cut's array read 372 fF at fast_hot against 350 fF. The ``cin``
    testbench now takes its common mode from a held sample of its own T/H and clock. Pairs of
@@ -575,6 +584,12 @@ Operating point of the first DC sweep
    0.65 V on ``pbias``, the slow_cold operating point, lets it converge; the bias start check of every
    run still compares the reference with its own DC value.
 
+Run time with the model and the flow
+   With the model (two processes a corner) and the flow added, the clean-clone run of b89bea8 took
+   1,380 s for ``convert`` at fast_hot and 489 s for ``model`` at typical, past a third of their
+   limits of 60 and 18 minutes. The limits of ``convert``, ``codes`` and ``model`` are now 75, 75 and
+   25 minutes, and the whole run takes 52 to 57 minutes against the 30 aimed at.
+
 Comparisons in ngspice control blocks
    Inside ``.control`` a ``>`` is read as an output redirection, so the testbenches use ``gt``,
    ``lt`` and ``ge``.
@@ -722,10 +737,17 @@ decap. After routing, the layout is checked for DRC markers, antenna violations 
 and timed in OpenROAD at each corner alone with a 5% derate on cells and nets (0.95 early, 1.05
 late) and the wire capacitance scaled by 1.12 at slow and 0.88 at fast. ``therm`` arrives 3.2 ns
 after the clock at the latest (the latest comparator latched at 3.11 ns at slow_cold in the
-converting run, plus the wiring across the array) and holds for at least 1.0 ns, and ``code`` leaves half the period to its consumer.
-``rst_n`` is asynchronous, with its release bounded to one period.
+converting run, plus the wiring across the array) and holds for at least 1.0 ns, and ``code``
+leaves half the period to its consumer. ``rst_n`` is asynchronous, with its release bounded to one
+period.
 
-In the clean-clone CI run the routed encoder had no DRC, antenna or routing violation, and its
+In the clean-clone CI run of b89bea8 the routed encoder had no DRC, antenna or routing violation, and its
 worst slack, of setup and hold together, was 0.251 ns at the slow corner and 0.107 ns at the fast
 corner. The slow corner is set by a ``therm`` input against its 3.2 ns budget, the fast corner by
 the hold of ``code`` into its port.
+
+Input budget of therm
+   The first flow constraints let ``therm`` arrive 2.2 ns after the clock, from the architecture's
+   decision time, and the encoder closed with 1.24 ns of setup slack at the slow corner. The
+   converting run's latest latch at slow_cold is 3.11 ns, so the budget is now 3.2 ns, and the slow
+   corner's slack fell to 0.25 ns (``flow`` runs before and after the change).

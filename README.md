@@ -116,7 +116,9 @@ then take the last 20 minutes or so. With the model and flow runs added, `conver
 past a third of the time limits set then (60 and 18 minutes), so the limits of `convert`, `codes`
 and `model` are now 75, 75 and 25 minutes. A second clean-clone `.ci/run`, of commit 9c61274 with
 those limits, gave every figure exactly as above in 52 minutes: `convert` 1,009 to 1,176 s, `codes`
-953 s and `model` 412 to 449 s, each within a third of its limit.
+953 s and `model` 412 to 449 s, each within a third of its limit, as was every other bench
+(`linearity` 257 to 386 s, `flow` 168 s, `comparator` 101 to 161 s, `th_step` 119 to 145 s,
+`hold_phase` 96 to 115 s, `cin` 79 to 94 s).
 
 ## Commands
 
