@@ -587,8 +587,9 @@ Operating point of the first DC sweep
 Run time with the model and the flow
    With the model (two processes a corner) and the flow added, the clean-clone run of b89bea8 took
    1,380 s for ``convert`` at fast_hot and 489 s for ``model`` at typical, past a third of their
-   limits of 60 and 18 minutes. The limits of ``convert``, ``codes`` and ``model`` are now 75, 75 and
-   25 minutes, and the whole run takes 52 to 57 minutes against the 30 aimed at.
+   limits of 60 and 18 minutes. In a later run ``model`` took 523 s and ``flow`` 202 s. The limits of
+   ``convert``, ``codes``, ``model`` and ``flow`` are now 75, 75, 30 and 15 minutes, and the whole run
+   takes 52 to 57 minutes against the 30 aimed at.
 
 Comparisons in ngspice control blocks
    Inside ``.control`` a ``>`` is read as an output redirection, so the testbenches use ``gt``,

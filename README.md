@@ -118,7 +118,10 @@ and `model` are now 75, 75 and 25 minutes. A second clean-clone `.ci/run`, of co
 those limits, gave every figure exactly as above in 52 minutes: `convert` 1,009 to 1,176 s, `codes`
 953 s and `model` 412 to 449 s, each within a third of its limit, as was every other bench
 (`linearity` 257 to 386 s, `flow` 168 s, `comparator` 101 to 161 s, `th_step` 119 to 145 s,
-`hold_phase` 96 to 115 s, `cin` 79 to 94 s).
+`hold_phase` 96 to 115 s, `cin` 79 to 94 s). A third clean-clone `.ci/run`, of commit b38eb85 (the
+review's mends of the measurement code, tests and plots), again gave every figure exactly as above,
+in 54 minutes 36 seconds, but `model` took 470 to 523 s and `flow` 202 s, just past a third of their
+25 and 10 minutes, so those limits are now 30 and 15 minutes; no whole run has been made with them.
 
 ## Commands
 
