@@ -50,19 +50,22 @@ xmh6n hld hld_x vss vss sg13_lv_nmos w=6u l=0.13u
 * equaliser pulse
 * eq closes the array's output equalisers for the first part of track, while the t/h slews to the
 * new sample, and opens them early so that the array settles for the rest of track and the hold
-xmq1p trk_d1 trk vdd vdd sg13_lv_pmos w=0.5u l=0.4u
-xmq1n trk_d1 trk vss vss sg13_lv_nmos w=0.3u l=0.4u
-xmq1c vss trk_d1 vss vss sg13_lv_nmos w=0.5u l=0.4u
-xmq2p trk_d2 trk_d1 vdd vdd sg13_lv_pmos w=0.5u l=0.4u
-xmq2n trk_d2 trk_d1 vss vss sg13_lv_nmos w=0.3u l=0.4u
-xmq3p trk_d3 trk_d2 vdd vdd sg13_lv_pmos w=0.5u l=0.4u
-xmq3n trk_d3 trk_d2 vss vss sg13_lv_nmos w=0.3u l=0.4u
-xmq4p eq_b trk vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmq4q eq_b trk_d3 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmq4n eq_b trk eq_n1 vss sg13_lv_nmos w=2u l=0.13u
-xmq4m eq_n1 trk_d3 vss vss sg13_lv_nmos w=2u l=0.13u
-xmq5p eq eq_b vdd vdd sg13_lv_pmos w=8u l=0.13u
-xmq5n eq eq_b vss vss sg13_lv_nmos w=4u l=0.13u
+* 0.25 um delay chain: the pulse ends about 0.55 ns into track at slow_cold, when the t/h has
+* almost reached its new sample; the 0.4 um chain ended it 0.8 ns in and cost the array's settling
+xmq1p trk_d1 trk vdd vdd sg13_lv_pmos w=0.5u l=0.25u
+xmq1n trk_d1 trk vss vss sg13_lv_nmos w=0.3u l=0.25u
+xmq2p trk_d2 trk_d1 vdd vdd sg13_lv_pmos w=0.5u l=0.25u
+xmq2n trk_d2 trk_d1 vss vss sg13_lv_nmos w=0.3u l=0.25u
+xmq3p trk_d3 trk_d2 vdd vdd sg13_lv_pmos w=0.5u l=0.25u
+xmq3n trk_d3 trk_d2 vss vss sg13_lv_nmos w=0.3u l=0.25u
+xmq4p eq_b trk vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmq4q eq_b trk_d3 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xmq4n eq_b trk eq_n1 vss sg13_lv_nmos w=6u l=0.13u
+xmq4m eq_n1 trk_d3 vss vss sg13_lv_nmos w=6u l=0.13u
+* 32/16 driver: 51 equalisers of both stages and their wiring, about 0.4 pF; the 8/4 driver of
+* the one-stage array reached only 0.69 V within the pulse at slow_cold
+xmq5p eq eq_b vdd vdd sg13_lv_pmos w=32u l=0.13u ng=4
+xmq5n eq eq_b vss vss sg13_lv_nmos w=16u l=0.13u ng=2
 
 * strobe delay ramp
 * the ramp is precharged to vdd while clk is low and discharged by a sink from nbias after the

@@ -23,10 +23,11 @@ xd1 outp shiftn sd sd sg13_lv_pmos w=8.49u l=0.566u
 xd2 outn refn sd sd sg13_lv_pmos w=8.49u l=0.566u
 
 * sinks for the shift stage current
-* 23.3/1.6: w l 37 um2, about 17 uA from nbias at 0.3 V, because their mismatch lands on the
-* outermost transitions
-xsp outp nbias vss vss sg13_lv_nmos w=23.3u l=1.6u ng=2
-xsn outn nbias vss vss sg13_lv_nmos w=23.3u l=1.6u ng=2
+* 21/1.6: w l 34 um2, because their mismatch lands on the outermost transitions; 23.3 um took
+* about 2 uA more than the shift stage, so the outputs sat 30 mV below the preamplifiers' and the
+* sinks reached triode at slow_cold, where their conductance bent transitions 2 to 4 by 0.14 LSB
+xsp outp nbias vss vss sg13_lv_nmos w=21u l=1.6u ng=2
+xsn outn nbias vss vss sg13_lv_nmos w=21u l=1.6u ng=2
 
 * loads, as in the preamplifier
 xrp outp vss vss rppd w=0.5u l=33.5u
