@@ -18,9 +18,9 @@ sys.path.insert(0, str(ROOT / "measure"))
 from gruvane_measure import MeasureError  # noqa: E402
 from gruvane_measure.convert import rising_edges, sampling_delay  # noqa: E402
 from gruvane_measure.linearity import inl_dnl  # noqa: E402
-from gruvane_measure.model import (bandwidth, erbw, fit_interface, fit_network, fit_tanh, held_fit,  # noqa: E402
-                                   held_level, inl_difference, integrated_noise, ladder_end, ramp_transitions,
-                                   regeneration)
+from gruvane_measure.model import (FIRST, SECOND, bandwidth, erbw, fit_interface, fit_network,  # noqa: E402
+                                   fit_tanh, held_fit, held_level, inl_difference, integrated_noise, ladder_end,
+                                   output_load, ramp_transitions, regeneration)
 from gruvane_measure.spectrum import sndr_db  # noqa: E402
 from gruvane_measure.wrdata import column, read_table  # noqa: E402
 
@@ -29,7 +29,16 @@ PREAMPS = 16
 TRANSITIONS = 31
 # one tanh for every preamplifier, from the middle half
 MIDDLE = range(5, 13)
-INJECTED_AT = (1, 16, 31)
+
+# network nodes as the amplifier pass writes them, with the nodes it injects into
+FIRST_VOLTAGES = ["v(xoff.fpbot)", *(f"v(xoff.fp{k})" for k in range(1, PREAMPS + 1)), "v(xoff.fptop)"]
+SECOND_VOLTAGES = ["v(xoff.opbot)", *(f"v(op{j})" for j in range(1, TRANSITIONS + 1)), "v(xoff.optop)"]
+FIRST_INJECTED = (1, 8, 17)
+SECOND_INJECTED = (1, 16, 31)
+FIRST_START = (17e3, 26e3, 8.7e3)
+SECOND_START = (5e3, 7.5e3, 2.5e3)
+# outputs of the interface copies apart by this much, differential
+APART = 0.1
 LARGE, SMALL = 1e-3, 1e-4
 PERIOD = 4e-9
 
@@ -80,46 +89,76 @@ def block_pass(folder, top, bottom, common):
                                      column(th_noise, "onoise_spectrum", "th_noise.dat")),
         "array_noise": (column(array_noise, "frequency", "array_noise.dat"),
                         column(array_noise, "onoise_spectrum", "array_noise.dat")),
+        "first_common": logged(text, "cm_first_v"),
+        "interface_common": logged(text, "cm_interface_v"),
         "output_common": logged(text, "cm_out_v"),
     }
 
 
-def amplifier_pass(folder, top, bottom, common, output_common, taps):
-    """Tanh fits of the preamplifiers and the interface amplifiers, and the array's resistor network."""
-    # gruvane_preamp and gruvane_interface are parts that the array includes, not sign-off cells, so they are
-    # simulated from their schematics beside the extracted array
+def network_rows(folder, prefix, injected, names):
+    rows = []
+    for node in injected:
+        path = folder / f"{prefix}{node}.dat"
+        voltages = read_table(path)
+        rows.append([column(voltages, name, path)[0] for name in names])
+    return rows
+
+
+def amplifier_pass(folder, top, bottom, common, blocks):
+    """Tanh fits of the preamplifiers, the interface amplifiers and the gain amplifiers, and both stages'
+    resistor networks."""
+    # the amplifiers are parts that the array includes, not sign-off cells, so they are simulated from
+    # their schematics beside the extracted array
     netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text(errors="replace").lower()
-    parts = [f'.include "{ROOT / "circuits" / name}.spice"' for name in ("gruvane_preamp", "gruvane_interface")
+    parts = [f'.include "{ROOT / "circuits" / name}.spice"'
+             for name in ("gruvane_preamp", "gruvane_interface", "gruvane_gain")
              if f".subckt {name} " not in netlist]
-    text = passes.simulate(folder, "amplifiers", "gruvane model, amplifiers and network",
+    text = passes.simulate(folder, "amplifiers", "gruvane model, amplifiers and networks",
                            [*parts, deck("model_amplifiers.sp")],
-                           [("vrt", top), ("vrb", bottom), ("cmheld", common), ("cmout", output_common)])
+                           [("vrt", top), ("vrb", bottom), ("cmheld", common), ("cmfirst", blocks["first_common"]),
+                            ("cminterface", blocks["interface_common"]), ("cmout", blocks["output_common"]),
+                            ("apart", APART)])
 
     path = folder / "amplifiers.dat"
     table = read_table(path)
     x = column(table, "v-sweep", path)
-    references = taps - taps[::-1]
-    fits = [fit_tanh(x, column(table, f"i{k}", path), f"preamplifier {k}") for k in range(1, PREAMPS + 1)]
-    current = float(np.mean([fits[k - 1]["amplitude"] for k in MIDDLE]))
-    width = float(np.mean([fits[k - 1]["width"] for k in MIDDLE]))
+    references = blocks["taps"] - blocks["taps"][::-1]
+    preamps = [fit_tanh(x, column(table, f"i{k}", path), f"preamplifier {k}") for k in range(1, PREAMPS + 1)]
+    current = float(np.mean([preamps[k - 1]["amplitude"] for k in MIDDLE]))
+    width = float(np.mean([preamps[k - 1]["width"] for k in MIDDLE]))
     interface = fit_interface(x, column(table, "itop", path), column(table, "ibot", path),
                               references[-1], references[0])
+    # the interface amplifier's sinks and pairs load its outputs, which the network with every amplifier
+    # off does not hold
+    interface_load = output_load(np.concatenate([column(table, "itop", path), column(table, "ibot", path)]),
+                                 np.concatenate([column(table, "iaparttop", path), column(table, "iapartbot", path)]),
+                                 APART)
+    gains = [fit_tanh(x, column(table, f"g{k}", path), f"gain amplifier {k}") for k in range(1, PREAMPS + 1)]
+    gain_current = float(np.mean([fit["amplitude"] for fit in gains]))
+    gain_width = float(np.mean([fit["width"] for fit in gains]))
 
-    injections = [(node, logged(text, "inject_a")) for node in INJECTED_AT]
-    measured = []
-    for node in INJECTED_AT:
-        network_path = folder / f"network{node}.dat"
-        voltages = read_table(network_path)
-        measured.append([column(voltages, f"v(op{j})", network_path)[0] for j in range(1, TRANSITIONS + 1)])
+    injected = logged(text, "inject_a")
+    first = fit_network(FIRST, [(node, injected) for node in FIRST_INJECTED],
+                        network_rows(folder, "first", FIRST_INJECTED, FIRST_VOLTAGES), FIRST_START)
+    second = fit_network(SECOND, [(node, injected) for node in SECOND_INJECTED],
+                         network_rows(folder, "second", SECOND_INJECTED, SECOND_VOLTAGES), SECOND_START)
     return {
         "current": current,
         "width": width,
-        "offsets": np.array([fit["crossing"] for fit in fits]) - references,
-        "current_spread": np.ptp([fit["amplitude"] for fit in fits]) / current,
-        "width_spread": np.ptp([fit["width"] for fit in fits]) / width,
-        "residual": max(fit["residual"] for fit in fits),
+        "offsets": np.array([fit["crossing"] for fit in preamps]) - references,
+        "current_spread": np.ptp([fit["amplitude"] for fit in preamps]) / current,
+        "width_spread": np.ptp([fit["width"] for fit in preamps]) / width,
+        "residual": max(fit["residual"] for fit in preamps),
         "interface": interface,
-        "network": fit_network(injections, measured),
+        "interface_load": interface_load,
+        "gain_current": gain_current,
+        "gain_width": gain_width,
+        "gain_offsets": np.array([fit["crossing"] for fit in gains]),
+        "gain_current_spread": np.ptp([fit["amplitude"] for fit in gains]) / gain_current,
+        "gain_width_spread": np.ptp([fit["width"] for fit in gains]) / gain_width,
+        "gain_residual": max(fit["residual"] for fit in gains),
+        "first": first,
+        "second": second,
     }
 
 
@@ -248,7 +287,7 @@ def main():
         th = th_pass(folder, vdd)
         top, bottom = th["common"] + th["span"] / 4, th["common"] - th["span"] / 4
         blocks = block_pass(folder, top, bottom, th["common"])
-        amplifiers = amplifier_pass(folder, top, bottom, th["common"], blocks["output_common"], blocks["taps"])
+        amplifiers = amplifier_pass(folder, top, bottom, th["common"], blocks)
         decisions = decision_pass(folder, blocks["output_common"], vdd)
         found = transistors.result()
 
@@ -257,7 +296,8 @@ def main():
     # ngspice has no periodic noise analysis
     comparator_bandwidth = 1 / (2 * decisions["large_time"])
     cmp_noise = integrated_noise(*blocks["array_noise"], comparator_bandwidth)
-    network = amplifiers["network"]
+    first = amplifiers["first"]
+    second = amplifiers["second"]
     interface = amplifiers["interface"]
     params = {
         "th_gain": th["gain"],
@@ -271,12 +311,19 @@ def main():
         "pre_current": amplifiers["current"],
         "pre_width": amplifiers["width"],
         "pre_offset": amplifiers["offsets"],
-        "r_load": network["r_load"],
-        "r_interp": network["r_interp"],
-        "r_term": network["r_term"],
+        "r_load": first["r_load"],
+        "r_avg": first["r_avg"],
+        "r_term": first["r_term"],
         "if_current": interface["amplitude"],
         "if_width": interface["width"],
         "if_shift": interface["shift"],
+        "if_load": amplifiers["interface_load"]["load"],
+        "gain_current": amplifiers["gain_current"],
+        "gain_width": amplifiers["gain_width"],
+        "gain_offset": amplifiers["gain_offsets"],
+        "gain_load": second["gain_load"],
+        "gain_interp": second["gain_interp"],
+        "gain_term": second["gain_term"],
         "settled_fraction": found["settled"],
         "cmp_offset": found["offsets"],
         "cmp_noise": cmp_noise,
@@ -340,14 +387,30 @@ def main():
     print(f"pre_fit_residual_ua = {amplifiers['residual'] * 1e6:.3f}")
     for k, offset in enumerate(amplifiers["offsets"], start=1):
         print(f"pre_offset{k}_mv = {offset * 1e3:.4f}")
-    print(f"r_load_kohm = {network['r_load'] / 1e3:.4f}")
-    print(f"r_interp_kohm = {network['r_interp'] / 1e3:.4f}")
-    print(f"r_term_kohm = {network['r_term'] / 1e3:.4f}")
-    print(f"network_residual_uv = {network['residual'] * 1e6:.2f}")
+    print(f"r_load_kohm = {first['r_load'] / 1e3:.4f}")
+    print(f"r_avg_kohm = {first['r_avg'] / 1e3:.4f}")
+    print(f"r_term_kohm = {first['r_term'] / 1e3:.4f}")
+    print(f"first_network_residual_uv = {first['residual'] * 1e6:.2f}")
     print(f"if_current_ua = {interface['amplitude'] * 1e6:.3f}")
     print(f"if_width_mv = {interface['width'] * 1e3:.2f}")
     print(f"if_shift_ua = {interface['shift'] * 1e6:.4f}")
     print(f"if_fit_residual_ua = {interface['residual'] * 1e6:.3f}")
+    print(f"if_load_kohm = {amplifiers['interface_load']['load'] / 1e3:.4f}")
+    print(f"if_load_spread_pct = {100 * amplifiers['interface_load']['spread']:.2f}")
+    print(f"cm_first_v = {blocks['first_common']:.5f}")
+    print(f"cm_interface_v = {blocks['interface_common']:.5f}")
+    print(f"cm_out_v = {blocks['output_common']:.5f}")
+    print(f"gain_current_ua = {amplifiers['gain_current'] * 1e6:.3f}")
+    print(f"gain_width_mv = {amplifiers['gain_width'] * 1e3:.2f}")
+    print(f"gain_current_spread_pct = {100 * amplifiers['gain_current_spread']:.2f}")
+    print(f"gain_width_spread_pct = {100 * amplifiers['gain_width_spread']:.2f}")
+    print(f"gain_fit_residual_ua = {amplifiers['gain_residual'] * 1e6:.3f}")
+    for k, offset in enumerate(amplifiers["gain_offsets"], start=1):
+        print(f"gain_offset{k}_mv = {offset * 1e3:.4f}")
+    print(f"gain_load_kohm = {second['gain_load'] / 1e3:.4f}")
+    print(f"gain_interp_kohm = {second['gain_interp'] / 1e3:.4f}")
+    print(f"gain_term_kohm = {second['gain_term'] / 1e3:.4f}")
+    print(f"second_network_residual_uv = {second['residual'] * 1e6:.2f}")
     print(f"settled_fraction = {found['settled']:.4f}")
     for j, offset in enumerate(found["offsets"], start=1):
         print(f"cmp_offset{j}_mv = {offset * 1e3:.4f}")

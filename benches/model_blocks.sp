@@ -1,5 +1,6 @@
-* model, block pass: ladder taps, T/H tracking response and noise with the array on its output, array
-* output noise at mid-scale (vrt, vrb and the held common mode cmheld from the T/H pass)
+* model, block pass: ladder taps, T/H tracking response and noise with the array on its output, both
+* stages' output common mode and the array's output noise at mid-scale (vrt, vrb and the held common
+* mode cmheld from the T/H pass)
 .param vcm_in=0.75
 
 * the extracted array leaves a floating body node at every resistor unit, which the netlist ties
@@ -107,6 +108,10 @@ alter rthn = 1e12
 alter rfp = 1m
 alter rfn = 1m
 op
+let cm_first_v = (v(xarray.fp8) + v(xarray.fn8))/2
+echo "cm_first_v = $&cm_first_v"
+let cm_interface_v = (v(xarray.fptop) + v(xarray.fntop) + v(xarray.fpbot) + v(xarray.fnbot))/4
+echo "cm_interface_v = $&cm_interface_v"
 let cm_out_v = (v(op16) + v(on16))/2
 echo "cm_out_v = $&cm_out_v"
 noise v(op16, on16) vsweep dec 20 1k 100g

@@ -13,7 +13,9 @@ module gruvane_adc_model #(
   output logic [4:0]  code
 );
 
-  localparam int NODES = 33;
+  localparam int FIRST_NODES = 18;
+  localparam int SECOND_NODES = 33;
+  localparam int SIZE = SECOND_NODES;
   localparam real STEP = 0.01;  // ns
   localparam real PI = 3.14159265358979;
 
@@ -22,8 +24,11 @@ module gruvane_adc_model #(
   real ladder_end;
   real pre_current, pre_width;
   real pre_offset [1:16];
-  real r_load, r_interp, r_term;
-  real if_current, if_width, if_shift;
+  real r_load, r_avg, r_term;
+  real if_current, if_width, if_shift, if_load;
+  real gain_current, gain_width;
+  real gain_offset [1:16];
+  real gain_load, gain_interp, gain_term;
   real settled_fraction, cmp_noise, cmp_window, strobe_delay;
   real cmp_offset [1:31];
 
@@ -34,10 +39,15 @@ module gruvane_adc_model #(
   int seed = 1;
   bit ready = 1'b0;
 
-  real network [0:NODES-1][0:NODES-1];
-  real inverse [0:NODES-1][0:NODES-1];
-  real current [0:NODES-1];
-  real node [0:NODES-1];
+  // one matrix for building and inverting, the two inverses kept
+  real network [0:SIZE-1][0:SIZE-1];
+  real inverse [0:SIZE-1][0:SIZE-1];
+  real first_inverse [0:FIRST_NODES-1][0:FIRST_NODES-1];
+  real second_inverse [0:SECOND_NODES-1][0:SECOND_NODES-1];
+  real first_current [0:FIRST_NODES-1];
+  real first [0:FIRST_NODES-1];
+  real second_current [0:SECOND_NODES-1];
+  real second [0:SECOND_NODES-1];
 
   // track-and-hold state, times in seconds
   real tau;
@@ -126,11 +136,19 @@ module gruvane_adc_model #(
     for (int k = 1; k <= 16; k++)
       declare($sformatf("pre_offset%0d", k));
     declare("r_load");
-    declare("r_interp");
+    declare("r_avg");
     declare("r_term");
     declare("if_current");
     declare("if_width");
     declare("if_shift");
+    declare("if_load");
+    declare("gain_current");
+    declare("gain_width");
+    for (int k = 1; k <= 16; k++)
+      declare($sformatf("gain_offset%0d", k));
+    declare("gain_load");
+    declare("gain_interp");
+    declare("gain_term");
     declare("settled_fraction");
     for (int j = 1; j <= 31; j++)
       declare($sformatf("cmp_offset%0d", j));
@@ -188,11 +206,19 @@ module gruvane_adc_model #(
     for (int k = 1; k <= 16; k++)
       pre_offset[k] = value($sformatf("pre_offset%0d", k));
     r_load = value("r_load");
-    r_interp = value("r_interp");
+    r_avg = value("r_avg");
     r_term = value("r_term");
     if_current = value("if_current");
     if_width = value("if_width");
     if_shift = value("if_shift");
+    if_load = value("if_load");
+    gain_current = value("gain_current");
+    gain_width = value("gain_width");
+    for (int k = 1; k <= 16; k++)
+      gain_offset[k] = value($sformatf("gain_offset%0d", k));
+    gain_load = value("gain_load");
+    gain_interp = value("gain_interp");
+    gain_term = value("gain_term");
     settled_fraction = value("settled_fraction");
     for (int j = 1; j <= 31; j++)
       cmp_offset[j] = value($sformatf("cmp_offset%0d", j));
@@ -200,14 +226,21 @@ module gruvane_adc_model #(
     cmp_window = value("cmp_window");
     strobe_delay = value("strobe_delay");
 
-    if (th_bandwidth <= 0 || pre_width <= 0 || if_width <= 0 || r_load <= 0 || r_interp <= 0 || r_term <= 0)
+    if (th_bandwidth <= 0 || pre_width <= 0 || if_width <= 0 || gain_width <= 0 || r_load <= 0 || r_avg <= 0
+        || r_term <= 0 || if_load <= 0 || gain_load <= 0 || gain_interp <= 0 || gain_term <= 0)
       $fatal(1, "%s: bandwidth, widths and resistances must be positive", path);
     // the decision uses the sample of its own cycle
     if (th_delay < 0 || strobe_delay <= th_delay)
       $fatal(1, "%s: strobe_delay must come after th_delay", path);
   endtask
 
-  // conductance matrix of the half circuit and its inverse
+  // conductance matrices of both stages' half circuits and their inverses
+
+  function automatic void clear(int size);
+    for (int a = 0; a < size; a++)
+      for (int b = 0; b < size; b++)
+        network[a][b] = 0.0;
+  endfunction
 
   function automatic void connect(int a, int b, real resistance);
     network[a][a] += 1.0 / resistance;
@@ -218,41 +251,50 @@ module gruvane_adc_model #(
     end
   endfunction
 
-  function automatic void build_network();
-    for (int a = 0; a < NODES; a++)
-      for (int b = 0; b < NODES; b++)
-        network[a][b] = 0.0;
-
-    // loads of the preamplifier and interface nodes, -1 is ground
-    for (int j = 1; j <= 31; j += 2)
-      connect(j, -1, r_load);
-    connect(0, -1, r_load);
-    connect(NODES - 1, -1, r_load);
-
-    for (int j = 1; j <= 30; j++)
-      connect(j, j + 1, r_interp);
+  // node 0 bottom interface, 1 to 16 preamplifiers, 17 top interface; -1 is ground
+  function automatic void build_first_stage();
+    clear(FIRST_NODES);
+    for (int k = 1; k <= 16; k++)
+      connect(k, -1, r_load);
+    connect(0, -1, if_load);
+    connect(FIRST_NODES - 1, -1, if_load);
+    for (int k = 1; k < 16; k++)
+      connect(k, k + 1, r_avg);
     connect(0, 1, r_term);
-    connect(31, 32, r_term);
+    connect(16, 17, r_term);
+  endfunction
+
+  // node 0 bottom edge amplifier, 2k - 1 amplifier k, even nodes interpolated, 32 top edge amplifier
+  function automatic void build_second_stage();
+    clear(SECOND_NODES);
+    for (int j = 1; j <= 31; j += 2)
+      connect(j, -1, gain_load);
+    connect(0, -1, gain_load);
+    connect(SECOND_NODES - 1, -1, gain_load);
+    for (int j = 1; j <= 30; j++)
+      connect(j, j + 1, gain_interp);
+    connect(0, 1, gain_term);
+    connect(31, 32, gain_term);
   endfunction
 
   // gauss-jordan without pivoting, which is safe because the matrix is symmetric and diagonally dominant
-  function automatic bit invert_network();
+  function automatic bit invert_network(int size);
     real pivot, factor;
-    for (int a = 0; a < NODES; a++)
-      for (int b = 0; b < NODES; b++)
+    for (int a = 0; a < size; a++)
+      for (int b = 0; b < size; b++)
         inverse[a][b] = (a == b) ? 1.0 : 0.0;
-    for (int p = 0; p < NODES; p++) begin
+    for (int p = 0; p < size; p++) begin
       pivot = network[p][p];
       if (pivot <= 0.0)
         return 1'b0;
-      for (int b = 0; b < NODES; b++) begin
+      for (int b = 0; b < size; b++) begin
         network[p][b] /= pivot;
         inverse[p][b] /= pivot;
       end
-      for (int a = 0; a < NODES; a++)
+      for (int a = 0; a < size; a++)
         if (a != p && network[a][p] != 0.0) begin
           factor = network[a][p];
-          for (int b = 0; b < NODES; b++) begin
+          for (int b = 0; b < size; b++) begin
             network[a][b] -= factor * network[p][b];
             inverse[a][b] -= factor * inverse[p][b];
           end
@@ -260,6 +302,22 @@ module gruvane_adc_model #(
     end
     return 1'b1;
   endfunction
+
+  task automatic solve_networks();
+    build_first_stage();
+    if (!invert_network(FIRST_NODES))
+      $fatal(1, "gruvane_adc_model: first-stage network matrix is singular");
+    for (int a = 0; a < FIRST_NODES; a++)
+      for (int b = 0; b < FIRST_NODES; b++)
+        first_inverse[a][b] = inverse[a][b];
+
+    build_second_stage();
+    if (!invert_network(SECOND_NODES))
+      $fatal(1, "gruvane_adc_model: second-stage network matrix is singular");
+    for (int a = 0; a < SECOND_NODES; a++)
+      for (int b = 0; b < SECOND_NODES; b++)
+        second_inverse[a][b] = inverse[a][b];
+  endtask
 
   // sources
 
@@ -296,22 +354,34 @@ module gruvane_adc_model #(
     for (int k = 1; k <= 16; k++)
       vref[k] = tap[k] - tap[17 - k];
 
-    // norton currents into the network
+    // first stage, norton currents into every node
     for (int k = 1; k <= 16; k++)
-      current[2 * k - 1] = pre_current * $tanh((held - vref[k] - pre_offset[k]) / pre_width);
-    current[NODES - 1] = if_current * $tanh((held - vref[16]) / if_width) - if_shift;
-    current[0] = if_current * $tanh((held - vref[1]) / if_width) + if_shift;
+      first_current[k] = pre_current * $tanh((held - vref[k] - pre_offset[k]) / pre_width);
+    first_current[0] = if_current * $tanh((held - vref[1]) / if_width) + if_shift;
+    first_current[FIRST_NODES - 1] = if_current * $tanh((held - vref[16]) / if_width) - if_shift;
+    for (int a = 0; a < FIRST_NODES; a++) begin
+      first[a] = 0.0;
+      for (int b = 0; b < FIRST_NODES; b++)
+        first[a] += first_inverse[a][b] * first_current[b];
+    end
+
+    // second stage, driven by the first stage's outputs
+    for (int k = 1; k <= 16; k++)
+      second_current[2 * k - 1] = gain_current * $tanh((first[k] - gain_offset[k]) / gain_width);
+    second_current[0] = gain_current * $tanh(first[0] / gain_width);
+    second_current[SECOND_NODES - 1] = gain_current * $tanh(first[FIRST_NODES - 1] / gain_width);
 
     // comparator nodes, from the columns that carry a source
     for (int j = 1; j <= 31; j++) begin
-      node[j] = inverse[j][0] * current[0] + inverse[j][NODES - 1] * current[NODES - 1];
+      second[j] = second_inverse[j][0] * second_current[0]
+                  + second_inverse[j][SECOND_NODES - 1] * second_current[SECOND_NODES - 1];
       for (int k = 1; k <= 16; k++)
-        node[j] += inverse[j][2 * k - 1] * current[2 * k - 1];
+        second[j] += second_inverse[j][2 * k - 1] * second_current[2 * k - 1];
     end
 
     // comparators
     for (int j = 1; j <= 31; j++) begin
-      level = settled_fraction * node[j] - cmp_offset[j];
+      level = settled_fraction * second[j] - cmp_offset[j];
       if ((level < 0 ? -level : level) < cmp_window)
         word[j - 1] = $dist_uniform(seed, 0, 1) != 0;
       else
@@ -323,9 +393,7 @@ module gruvane_adc_model #(
   initial begin
     void'($value$plusargs("seed=%d", seed));
     read_params();
-    build_network();
-    if (!invert_network())
-      $fatal(1, "gruvane_adc_model: network matrix is singular");
+    solve_networks();
     tau = 1.0 / (2.0 * PI * th_bandwidth);
     time_last = $realtime * 1.0e-9;
     pin_last = vinp - vinn;

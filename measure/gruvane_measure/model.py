@@ -2,8 +2,8 @@ import numpy as np
 
 from . import MeasureError, as_number, as_vector
 
-NODES = 33
-TRANSITIONS = 31
+FIRST_NODES = 18
+SECOND_NODES = 33
 ITERATIONS = 100
 
 
@@ -66,13 +66,15 @@ def _falls_below(frequency, level, limit, never, at_first):
 def fit_tanh(x, y, name="curve"):
     """Amplitude, width and centre of y = a tanh((x - centre) / width)."""
     x, y = _curve(x, y, name)
-    signs = np.flatnonzero(np.diff(np.sign(y)) != 0)
+    # a sample exactly on the crossing, as a symmetric amplifier gives at zero input, has no sign
+    nonzero = np.flatnonzero(y)
+    signs = np.flatnonzero(np.diff(np.sign(y[nonzero])) != 0)
     if signs.size != 1:
         raise MeasureError(f"{name}: {signs.size} sign changes, expected one crossing")
-    k = signs[0]
-    crossing = x[k] - y[k] * (x[k + 1] - x[k]) / (y[k + 1] - y[k])
+    k, above = nonzero[signs[0]], nonzero[signs[0] + 1]
+    crossing = x[k] - y[k] * (x[above] - x[k]) / (y[above] - y[k])
     amplitude = float(np.max(np.abs(y)))
-    slope = (y[k + 1] - y[k]) / (x[k + 1] - x[k])
+    slope = (y[above] - y[k]) / (x[above] - x[k])
     if slope <= 0:
         raise MeasureError(f"{name}: falls through its crossing")
     width = amplitude / slope
@@ -109,67 +111,102 @@ def fit_interface(x, top, bottom, top_centre, bottom_centre):
             "residual": float(np.max(np.abs(error)))}
 
 
-def conductance(r_load, r_interp, r_term):
-    """Nodal matrix of the differential half circuit: loads at the odd nodes and both interface nodes,
-    interpolation between nodes 1 to 31, termination between 0 and 1 and between 31 and 32."""
-    g = np.zeros((NODES, NODES))
-    loads = [0, NODES - 1] + list(range(1, NODES - 1, 2))
-    for node in loads:
-        g[node, node] += 1 / r_load
-    for node in range(NODES - 1):
-        r = r_term if node in (0, NODES - 2) else r_interp
-        g[node, node] += 1 / r
-        g[node + 1, node + 1] += 1 / r
-        g[node, node + 1] -= 1 / r
-        g[node + 1, node] -= 1 / r
-    return g
+def output_load(held, apart, step):
+    """Load that an amplifier presents at its outputs while it is on: the fall of its Norton current when
+    its outputs are moved step apart, averaged over the sweep."""
+    held = as_vector(held, "Norton current", minimum=2)
+    apart = as_vector(apart, "Norton current with the outputs apart", minimum=2)
+    step = as_number(step, "output step", positive=True)
+    if held.size != apart.size:
+        raise MeasureError(f"{apart.size} currents with the outputs apart against {held.size} held")
+    conductance = (held - apart) / step
+    if np.min(conductance) <= 0:
+        raise MeasureError("output load: the Norton current does not fall as the outputs move apart")
+    return {"load": float(1 / np.mean(conductance)), "spread": float(np.ptp(conductance) / np.mean(conductance))}
 
 
-def network_voltages(r_load, r_interp, r_term, currents):
-    for value, name in ((r_load, "r_load"), (r_interp, "r_interp"), (r_term, "r_term")):
-        as_number(value, name, positive=True)
+class Stage:
+    """Resistor network of one stage's differential half circuit: nodes 0 to size - 1, the first of the
+    resistors from each loaded node to ground, and the resistor named by links[j] between nodes j and j + 1."""
+
+    def __init__(self, name, size, resistors, loaded, links):
+        self.name = name
+        self.size = size
+        self.resistors = tuple(resistors)
+        self.loaded = tuple(loaded)
+        self.links = tuple(links)
+        if len(self.links) != size - 1 or not set(self.links) <= set(self.resistors[1:]):
+            raise MeasureError(f"{name} stage: links do not join {size} nodes with its resistors")
+
+    def conductance(self, values):
+        if len(values) != len(self.resistors):
+            raise MeasureError(f"{self.name} stage: {len(values)} resistances for {', '.join(self.resistors)}")
+        resistance = {name: as_number(value, name, positive=True) for name, value in zip(self.resistors, values)}
+        g = np.zeros((self.size, self.size))
+        for node in self.loaded:
+            g[node, node] += 1 / resistance[self.resistors[0]]
+        for node, kind in enumerate(self.links):
+            r = resistance[kind]
+            g[node, node] += 1 / r
+            g[node + 1, node + 1] += 1 / r
+            g[node, node + 1] -= 1 / r
+            g[node + 1, node] -= 1 / r
+        return g
+
+
+# first stage: bottom interface 0, preamplifiers 1 to 16, top interface 17, every node loaded
+FIRST = Stage("first", FIRST_NODES, ("r_load", "r_avg", "r_term"), range(FIRST_NODES),
+              ["r_term"] + ["r_avg"] * (FIRST_NODES - 3) + ["r_term"])
+# second stage: edge amplifiers at 0 and 32, amplifier k at 2k - 1, interpolated nodes between them
+SECOND = Stage("second", SECOND_NODES, ("gain_load", "gain_interp", "gain_term"),
+               [0, SECOND_NODES - 1, *range(1, SECOND_NODES - 1, 2)],
+               ["gain_term"] + ["gain_interp"] * (SECOND_NODES - 3) + ["gain_term"])
+
+
+def network_voltages(stage, resistances, currents):
     currents = as_vector(currents, "currents")
-    if currents.size != NODES:
-        raise MeasureError(f"currents: {currents.size} values, expected {NODES}")
-    return np.linalg.solve(conductance(r_load, r_interp, r_term), currents)
+    if currents.size != stage.size:
+        raise MeasureError(f"currents: {currents.size} values, expected {stage.size}")
+    return np.linalg.solve(stage.conductance(resistances), currents)
 
 
-def fit_network(injections, measured, start=(17e3, 13e3, 8.7e3)):
-    """r_load, r_interp and r_term from node voltages 1 to 31 measured with one current injected at a time;
-    injections are (node, amperes) pairs and measured holds one row of 31 voltages for each."""
+def fit_network(stage, injections, measured, start):
+    """The stage's three resistances from all its node voltages measured with one current injected at a
+    time; injections are (node, amperes) pairs and measured holds one row of node voltages for each."""
     if len(injections) < 2:
-        raise MeasureError("network: at least two injections are needed")
+        raise MeasureError(f"{stage.name} stage network: at least two injections are needed")
     try:
         measured = np.asarray(measured, dtype=float)
     except (TypeError, ValueError) as error:
-        raise MeasureError(f"network voltages: not numbers ({error})") from None
-    if measured.shape != (len(injections), TRANSITIONS) or not np.all(np.isfinite(measured)):
-        raise MeasureError(f"network voltages: expected {len(injections)} rows of {TRANSITIONS} finite values")
+        raise MeasureError(f"{stage.name} stage network voltages: not numbers ({error})") from None
+    if measured.shape != (len(injections), stage.size) or not np.all(np.isfinite(measured)):
+        raise MeasureError(f"{stage.name} stage network voltages: expected {len(injections)} rows of "
+                           f"{stage.size} finite values")
     vectors = []
     for node, amperes in injections:
-        if not 1 <= node <= TRANSITIONS:
-            raise MeasureError(f"network: injection at node {node}, outside 1 to {TRANSITIONS}")
-        vector = np.zeros(NODES)
+        if not 0 <= node < stage.size:
+            raise MeasureError(f"{stage.name} stage network: injection at node {node}, outside 0 to {stage.size - 1}")
+        vector = np.zeros(stage.size)
         vector[node] = as_number(amperes, "injected current")
         vectors.append(vector)
     for (node, amperes), row in zip(injections, measured):
-        peak = abs(row[node - 1])
-        if row[node - 1] * amperes <= 0 or peak < np.max(np.abs(row)) or peak < 10 * np.min(np.abs(row)):
-            raise MeasureError(f"network: the injection at node {node} does not peak there")
+        peak = abs(row[node])
+        if row[node] * amperes <= 0 or peak < np.max(np.abs(row)) or peak < 10 * np.min(np.abs(row)):
+            raise MeasureError(f"{stage.name} stage network: the injection at node {node} does not peak there")
     scale = np.max(np.abs(measured))
 
     # resistances kept between 1 ohm and 1 Tohm while the fit searches
     def residual(logs):
-        r = np.exp(np.clip(logs, 0, 28))
-        return np.concatenate([np.linalg.solve(conductance(*r), vector)[1:NODES - 1] - row
-                               for vector, row in zip(vectors, measured)]) / scale
+        g = stage.conductance(np.exp(np.clip(logs, 0, 28)))
+        return np.concatenate([np.linalg.solve(g, vector) - row for vector, row in zip(vectors, measured)]) / scale
 
-    logs, error = _least_squares(residual, np.log(start), "network")
-    r_load, r_interp, r_term = np.exp(np.clip(logs, 0, 28))
+    logs, error = _least_squares(residual, np.log(start), f"{stage.name} stage network")
+    values = np.exp(np.clip(logs, 0, 28))
     # a fit that misses by more than 1% is not the model's network
     if np.max(np.abs(error)) > 0.01:
-        raise MeasureError(f"network: fit misses the measured voltages by {100 * np.max(np.abs(error)):.1f}%")
-    return {"r_load": float(r_load), "r_interp": float(r_interp), "r_term": float(r_term),
+        raise MeasureError(f"{stage.name} stage network: fit misses the measured voltages by "
+                           f"{100 * np.max(np.abs(error)):.1f}%")
+    return {**{name: float(value) for name, value in zip(stage.resistors, values)},
             "residual": float(np.max(np.abs(error)) * scale)}
 
 
