@@ -13,7 +13,7 @@ vss vss 0 0
 ipb pbias 0 {bias}
 xmpb pbias pbias vdd vdd sg13_lv_pmos w=67u l=0.5u ng=4
 inb vdd nbias {bias}
-xmnb nbias nbias vss vss sg13_lv_nmos w=23.3u l=1.6u ng=2
+xmnb nbias nbias vss vss sg13_lv_nmos w=21u l=1.6u ng=2
 
 * ladder, half segments at both ends as in gruvane_ladder
 vrt vrt 0 {vtop}

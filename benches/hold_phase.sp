@@ -113,7 +113,39 @@ xwq30 q30 vss cparasitic c=10f
 xcmp31 op31 on31 strobe q31 vdd vss gruvane_comparator
 xwq31 q31 vss cparasitic c=10f
 
-* latches start reset
+* latches start reset, both sides, so that the nand stack of a mismatched latch has no
+* floating node in the operating point (a slow_cold seed fell back to a transient one)
+.ic v(xcmp1.qb)={vdd}
+.ic v(xcmp2.qb)={vdd}
+.ic v(xcmp3.qb)={vdd}
+.ic v(xcmp4.qb)={vdd}
+.ic v(xcmp5.qb)={vdd}
+.ic v(xcmp6.qb)={vdd}
+.ic v(xcmp7.qb)={vdd}
+.ic v(xcmp8.qb)={vdd}
+.ic v(xcmp9.qb)={vdd}
+.ic v(xcmp10.qb)={vdd}
+.ic v(xcmp11.qb)={vdd}
+.ic v(xcmp12.qb)={vdd}
+.ic v(xcmp13.qb)={vdd}
+.ic v(xcmp14.qb)={vdd}
+.ic v(xcmp15.qb)={vdd}
+.ic v(xcmp16.qb)={vdd}
+.ic v(xcmp17.qb)={vdd}
+.ic v(xcmp18.qb)={vdd}
+.ic v(xcmp19.qb)={vdd}
+.ic v(xcmp20.qb)={vdd}
+.ic v(xcmp21.qb)={vdd}
+.ic v(xcmp22.qb)={vdd}
+.ic v(xcmp23.qb)={vdd}
+.ic v(xcmp24.qb)={vdd}
+.ic v(xcmp25.qb)={vdd}
+.ic v(xcmp26.qb)={vdd}
+.ic v(xcmp27.qb)={vdd}
+.ic v(xcmp28.qb)={vdd}
+.ic v(xcmp29.qb)={vdd}
+.ic v(xcmp30.qb)={vdd}
+.ic v(xcmp31.qb)={vdd}
 .ic v(q1)=0
 .ic v(q2)=0
 .ic v(q3)=0

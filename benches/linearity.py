@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 
 from gruvane_measure import MeasureError  # noqa: E402
 from gruvane_measure.hold import sample, settled_fraction, strobe_edges  # noqa: E402
-from gruvane_measure.linearity import summary, transition_levels  # noqa: E402
+from gruvane_measure.linearity import crossings, summary, transition_levels  # noqa: E402
 from gruvane_measure.wrdata import column, read_table  # noqa: E402
 
 TRANSITIONS = 31
@@ -24,6 +24,9 @@ BIAS_START_LIMIT = 0.02
 HELD_STROBES = 3
 PLUS, MINUS, PROBE = 0, 1, 2
 PROBED = ("d15", "d16", "d17")
+PREAMPS = 16
+# first-stage outputs 8 and 9 cross one LSB either side of mid-scale
+MIDDLE_PREAMPS = (8, 9)
 
 # second pass, as linearity_search.sp drives it; a decision is read this long after its strobe,
 # before the next strobe changes the sr latch
@@ -97,6 +100,10 @@ def transitions(folder):
     if abs(ladder - span / 2) > 0.02 * (span / 2):
         raise MeasureError(f"{sweep_path}: ladder {ladder:.4g} V is not half the held span {span:.4g} V")
     outputs = np.array([column(sweep, f"d{j}", sweep_path) for j in range(1, TRANSITIONS + 1)])
+    first = np.array([column(sweep, f"f{k}", sweep_path) for k in range(1, PREAMPS + 1)])
+    _, first_gains = crossings(x, first)
+    first_gain = float(np.mean([first_gains[k - 1] for k in MIDDLE_PREAMPS]))
+    first_cm = float(np.interp(0.0, x, column(sweep, "f8cm", sweep_path)))
 
     # second pass: the comparators alone, at the array's output common mode
     search_text = passes.simulate(folder, "search", "gruvane linearity, comparator offset search",
@@ -109,6 +116,8 @@ def transitions(folder):
     return {
         "levels": levels,
         "gains": gains,
+        "first_gain": first_gain,
+        "first_cm": first_cm,
         "offsets": offsets,
         "settled": settled,
         "lsb": ladder / 16,
@@ -131,7 +140,11 @@ def main():
     print(f"th_cm_v = {found['common_mode']:.5f}")
     print(f"th_gain = {found['span'] / FULLSCALE:.4f}")
     print(f"lsb_array_mv = {lsb * 1e3:.3f}")
-    print(f"preamp_gain = {found['gains'][15]:.3f}")
+    print(f"array_gain = {found['gains'][15]:.3f}")
+    print(f"first_stage_gain = {found['first_gain']:.3f}")
+    print(f"second_stage_gain = {found['gains'][15] / found['first_gain']:.3f}")
+    print(f"strobe_gain = {found['gains'][15] * found['settled']:.3f}")
+    print(f"first_stage_cm_v = {found['first_cm']:.4f}")
     print(f"settled_fraction = {found['settled']:.4f}")
     print(f"comparator_offset_peak_mv = {np.max(np.abs(offsets)) * 1e3:.2f}")
     print(f"bias_start_error_pct = {100 * found['start_error']:.4f}")

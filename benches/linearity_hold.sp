@@ -118,7 +118,39 @@ xwq30 q30 vss cparasitic c=10f
 xcmp31 op31 on31 strobe q31 vdd vss gruvane_comparator
 xwq31 q31 vss cparasitic c=10f
 
-* latches start reset
+* latches start reset, both sides, so that the nand stack of a mismatched latch has no
+* floating node in the operating point (a slow_cold seed fell back to a transient one)
+.ic v(xcmp1.qb)={vdd}
+.ic v(xcmp2.qb)={vdd}
+.ic v(xcmp3.qb)={vdd}
+.ic v(xcmp4.qb)={vdd}
+.ic v(xcmp5.qb)={vdd}
+.ic v(xcmp6.qb)={vdd}
+.ic v(xcmp7.qb)={vdd}
+.ic v(xcmp8.qb)={vdd}
+.ic v(xcmp9.qb)={vdd}
+.ic v(xcmp10.qb)={vdd}
+.ic v(xcmp11.qb)={vdd}
+.ic v(xcmp12.qb)={vdd}
+.ic v(xcmp13.qb)={vdd}
+.ic v(xcmp14.qb)={vdd}
+.ic v(xcmp15.qb)={vdd}
+.ic v(xcmp16.qb)={vdd}
+.ic v(xcmp17.qb)={vdd}
+.ic v(xcmp18.qb)={vdd}
+.ic v(xcmp19.qb)={vdd}
+.ic v(xcmp20.qb)={vdd}
+.ic v(xcmp21.qb)={vdd}
+.ic v(xcmp22.qb)={vdd}
+.ic v(xcmp23.qb)={vdd}
+.ic v(xcmp24.qb)={vdd}
+.ic v(xcmp25.qb)={vdd}
+.ic v(xcmp26.qb)={vdd}
+.ic v(xcmp27.qb)={vdd}
+.ic v(xcmp28.qb)={vdd}
+.ic v(xcmp29.qb)={vdd}
+.ic v(xcmp30.qb)={vdd}
+.ic v(xcmp31.qb)={vdd}
 .ic v(q1)=0
 .ic v(q2)=0
 .ic v(q3)=0
@@ -167,7 +199,7 @@ alter vrb dc = vbot
 let cm_out_v = (v(op16) + v(on16))/2
 echo "cm_out_v = $&cm_out_v"
 
-save v(vdd) v(vrt) v(vrb) v(cmf) v(xp) v(xn) v(strobe) v(xbias.xcore.source) v(op1) v(on1) v(op2) v(on2) v(op3) v(on3) v(op4) v(on4) v(op5) v(on5) v(op6) v(on6) v(op7) v(on7) v(op8) v(on8) v(op9) v(on9) v(op10) v(on10) v(op11) v(on11) v(op12) v(on12) v(op13) v(on13) v(op14) v(on14) v(op15) v(on15) v(op16) v(on16) v(op17) v(on17) v(op18) v(on18) v(op19) v(on19) v(op20) v(on20) v(op21) v(on21) v(op22) v(on22) v(op23) v(on23) v(op24) v(on24) v(op25) v(on25) v(op26) v(on26) v(op27) v(on27) v(op28) v(on28) v(op29) v(on29) v(op30) v(on30) v(op31) v(on31)
+save v(vdd) v(vrt) v(vrb) v(cmf) v(xp) v(xn) v(strobe) v(xbias.xcore.source) v(xarray.fp1) v(xarray.fn1) v(xarray.fp2) v(xarray.fn2) v(xarray.fp3) v(xarray.fn3) v(xarray.fp4) v(xarray.fn4) v(xarray.fp5) v(xarray.fn5) v(xarray.fp6) v(xarray.fn6) v(xarray.fp7) v(xarray.fn7) v(xarray.fp8) v(xarray.fn8) v(xarray.fp9) v(xarray.fn9) v(xarray.fp10) v(xarray.fn10) v(xarray.fp11) v(xarray.fn11) v(xarray.fp12) v(xarray.fn12) v(xarray.fp13) v(xarray.fn13) v(xarray.fp14) v(xarray.fn14) v(xarray.fp15) v(xarray.fn15) v(xarray.fp16) v(xarray.fn16) v(op1) v(on1) v(op2) v(on2) v(op3) v(on3) v(op4) v(on4) v(op5) v(on5) v(op6) v(on6) v(op7) v(on7) v(op8) v(on8) v(op9) v(on9) v(op10) v(on10) v(op11) v(on11) v(op12) v(on12) v(op13) v(on13) v(op14) v(on14) v(op15) v(on15) v(op16) v(on16) v(op17) v(on17) v(op18) v(on18) v(op19) v(on19) v(op20) v(on20) v(op21) v(on21) v(op22) v(on22) v(op23) v(on23) v(op24) v(on24) v(op25) v(on25) v(op26) v(on26) v(op27) v(on27) v(op28) v(on28) v(op29) v(on29) v(op30) v(on30) v(op31) v(on31)
 tran 250p 13.6n
 let vref_first_v = v(xbias.xcore.source)[0]
 echo "vref_first_v = $&vref_first_v"
@@ -245,5 +277,22 @@ let d28 = v(op28) - v(on28)
 let d29 = v(op29) - v(on29)
 let d30 = v(op30) - v(on30)
 let d31 = v(op31) - v(on31)
-wrdata sweep.dat v(vrt) v(vrb) v(cmf) d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
+let f1 = v(xarray.fp1) - v(xarray.fn1)
+let f2 = v(xarray.fp2) - v(xarray.fn2)
+let f3 = v(xarray.fp3) - v(xarray.fn3)
+let f4 = v(xarray.fp4) - v(xarray.fn4)
+let f5 = v(xarray.fp5) - v(xarray.fn5)
+let f6 = v(xarray.fp6) - v(xarray.fn6)
+let f7 = v(xarray.fp7) - v(xarray.fn7)
+let f8 = v(xarray.fp8) - v(xarray.fn8)
+let f9 = v(xarray.fp9) - v(xarray.fn9)
+let f10 = v(xarray.fp10) - v(xarray.fn10)
+let f11 = v(xarray.fp11) - v(xarray.fn11)
+let f12 = v(xarray.fp12) - v(xarray.fn12)
+let f13 = v(xarray.fp13) - v(xarray.fn13)
+let f14 = v(xarray.fp14) - v(xarray.fn14)
+let f15 = v(xarray.fp15) - v(xarray.fn15)
+let f16 = v(xarray.fp16) - v(xarray.fn16)
+let f8cm = (v(xarray.fp8) + v(xarray.fn8))/2
+wrdata sweep.dat v(vrt) v(vrb) v(cmf) f8cm f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
 .endc

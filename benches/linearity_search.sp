@@ -1,5 +1,6 @@
 * linearity, second pass: a successive approximation of each comparator's offset over 6 strobes,
-* through the array's output impedance (16 kohm and 40 fF a side) at the array's output common mode
+* through the array's output impedance (2.7 kohm at the odd outputs, 6.7 kohm at the
+* interpolated ones, 40 fF a side) at the array's output common mode
 * (cmout, from the first pass)
 .param period=4n tedge0=2n
 
@@ -20,7 +21,8 @@ xclock clk trk trk_b hld eq strobe clk_enc pbias nbias vdd vss gruvane_clock
 ctrk trk 0 80f
 ctrkb trk_b 0 50f
 chld hld 0 10f
-ceq eq 0 150f
+* 51 equalisers of 2/0.13 um on both stages and their wiring along the rows
+ceq eq 0 350f
 cenc clk_enc 0 10f
 
 * search steps of 16, 8, 4, 2 and 1 mV against the sign of each decision, applied 3 ns after the clock
@@ -37,8 +39,8 @@ csearch1 search1 0 1p
 rsearch1 search1 0 1e12
 esp1 sp1 cmc search1 0 0.5
 esn1 sn1 cmc search1 0 -0.5
-rsp1 sp1 cp1 16k
-rsn1 sn1 cn1 16k
+rsp1 sp1 cp1 2.7k
+rsn1 sn1 cn1 2.7k
 cop1 cp1 vss 40f
 con1 cn1 vss 40f
 xcmp1 cp1 cn1 strobe q1 vdd vss gruvane_comparator
@@ -48,8 +50,8 @@ csearch2 search2 0 1p
 rsearch2 search2 0 1e12
 esp2 sp2 cmc search2 0 0.5
 esn2 sn2 cmc search2 0 -0.5
-rsp2 sp2 cp2 16k
-rsn2 sn2 cn2 16k
+rsp2 sp2 cp2 6.7k
+rsn2 sn2 cn2 6.7k
 cop2 cp2 vss 40f
 con2 cn2 vss 40f
 xcmp2 cp2 cn2 strobe q2 vdd vss gruvane_comparator
@@ -59,8 +61,8 @@ csearch3 search3 0 1p
 rsearch3 search3 0 1e12
 esp3 sp3 cmc search3 0 0.5
 esn3 sn3 cmc search3 0 -0.5
-rsp3 sp3 cp3 16k
-rsn3 sn3 cn3 16k
+rsp3 sp3 cp3 2.7k
+rsn3 sn3 cn3 2.7k
 cop3 cp3 vss 40f
 con3 cn3 vss 40f
 xcmp3 cp3 cn3 strobe q3 vdd vss gruvane_comparator
@@ -70,8 +72,8 @@ csearch4 search4 0 1p
 rsearch4 search4 0 1e12
 esp4 sp4 cmc search4 0 0.5
 esn4 sn4 cmc search4 0 -0.5
-rsp4 sp4 cp4 16k
-rsn4 sn4 cn4 16k
+rsp4 sp4 cp4 6.7k
+rsn4 sn4 cn4 6.7k
 cop4 cp4 vss 40f
 con4 cn4 vss 40f
 xcmp4 cp4 cn4 strobe q4 vdd vss gruvane_comparator
@@ -81,8 +83,8 @@ csearch5 search5 0 1p
 rsearch5 search5 0 1e12
 esp5 sp5 cmc search5 0 0.5
 esn5 sn5 cmc search5 0 -0.5
-rsp5 sp5 cp5 16k
-rsn5 sn5 cn5 16k
+rsp5 sp5 cp5 2.7k
+rsn5 sn5 cn5 2.7k
 cop5 cp5 vss 40f
 con5 cn5 vss 40f
 xcmp5 cp5 cn5 strobe q5 vdd vss gruvane_comparator
@@ -92,8 +94,8 @@ csearch6 search6 0 1p
 rsearch6 search6 0 1e12
 esp6 sp6 cmc search6 0 0.5
 esn6 sn6 cmc search6 0 -0.5
-rsp6 sp6 cp6 16k
-rsn6 sn6 cn6 16k
+rsp6 sp6 cp6 6.7k
+rsn6 sn6 cn6 6.7k
 cop6 cp6 vss 40f
 con6 cn6 vss 40f
 xcmp6 cp6 cn6 strobe q6 vdd vss gruvane_comparator
@@ -103,8 +105,8 @@ csearch7 search7 0 1p
 rsearch7 search7 0 1e12
 esp7 sp7 cmc search7 0 0.5
 esn7 sn7 cmc search7 0 -0.5
-rsp7 sp7 cp7 16k
-rsn7 sn7 cn7 16k
+rsp7 sp7 cp7 2.7k
+rsn7 sn7 cn7 2.7k
 cop7 cp7 vss 40f
 con7 cn7 vss 40f
 xcmp7 cp7 cn7 strobe q7 vdd vss gruvane_comparator
@@ -114,8 +116,8 @@ csearch8 search8 0 1p
 rsearch8 search8 0 1e12
 esp8 sp8 cmc search8 0 0.5
 esn8 sn8 cmc search8 0 -0.5
-rsp8 sp8 cp8 16k
-rsn8 sn8 cn8 16k
+rsp8 sp8 cp8 6.7k
+rsn8 sn8 cn8 6.7k
 cop8 cp8 vss 40f
 con8 cn8 vss 40f
 xcmp8 cp8 cn8 strobe q8 vdd vss gruvane_comparator
@@ -125,8 +127,8 @@ csearch9 search9 0 1p
 rsearch9 search9 0 1e12
 esp9 sp9 cmc search9 0 0.5
 esn9 sn9 cmc search9 0 -0.5
-rsp9 sp9 cp9 16k
-rsn9 sn9 cn9 16k
+rsp9 sp9 cp9 2.7k
+rsn9 sn9 cn9 2.7k
 cop9 cp9 vss 40f
 con9 cn9 vss 40f
 xcmp9 cp9 cn9 strobe q9 vdd vss gruvane_comparator
@@ -136,8 +138,8 @@ csearch10 search10 0 1p
 rsearch10 search10 0 1e12
 esp10 sp10 cmc search10 0 0.5
 esn10 sn10 cmc search10 0 -0.5
-rsp10 sp10 cp10 16k
-rsn10 sn10 cn10 16k
+rsp10 sp10 cp10 6.7k
+rsn10 sn10 cn10 6.7k
 cop10 cp10 vss 40f
 con10 cn10 vss 40f
 xcmp10 cp10 cn10 strobe q10 vdd vss gruvane_comparator
@@ -147,8 +149,8 @@ csearch11 search11 0 1p
 rsearch11 search11 0 1e12
 esp11 sp11 cmc search11 0 0.5
 esn11 sn11 cmc search11 0 -0.5
-rsp11 sp11 cp11 16k
-rsn11 sn11 cn11 16k
+rsp11 sp11 cp11 2.7k
+rsn11 sn11 cn11 2.7k
 cop11 cp11 vss 40f
 con11 cn11 vss 40f
 xcmp11 cp11 cn11 strobe q11 vdd vss gruvane_comparator
@@ -158,8 +160,8 @@ csearch12 search12 0 1p
 rsearch12 search12 0 1e12
 esp12 sp12 cmc search12 0 0.5
 esn12 sn12 cmc search12 0 -0.5
-rsp12 sp12 cp12 16k
-rsn12 sn12 cn12 16k
+rsp12 sp12 cp12 6.7k
+rsn12 sn12 cn12 6.7k
 cop12 cp12 vss 40f
 con12 cn12 vss 40f
 xcmp12 cp12 cn12 strobe q12 vdd vss gruvane_comparator
@@ -169,8 +171,8 @@ csearch13 search13 0 1p
 rsearch13 search13 0 1e12
 esp13 sp13 cmc search13 0 0.5
 esn13 sn13 cmc search13 0 -0.5
-rsp13 sp13 cp13 16k
-rsn13 sn13 cn13 16k
+rsp13 sp13 cp13 2.7k
+rsn13 sn13 cn13 2.7k
 cop13 cp13 vss 40f
 con13 cn13 vss 40f
 xcmp13 cp13 cn13 strobe q13 vdd vss gruvane_comparator
@@ -180,8 +182,8 @@ csearch14 search14 0 1p
 rsearch14 search14 0 1e12
 esp14 sp14 cmc search14 0 0.5
 esn14 sn14 cmc search14 0 -0.5
-rsp14 sp14 cp14 16k
-rsn14 sn14 cn14 16k
+rsp14 sp14 cp14 6.7k
+rsn14 sn14 cn14 6.7k
 cop14 cp14 vss 40f
 con14 cn14 vss 40f
 xcmp14 cp14 cn14 strobe q14 vdd vss gruvane_comparator
@@ -191,8 +193,8 @@ csearch15 search15 0 1p
 rsearch15 search15 0 1e12
 esp15 sp15 cmc search15 0 0.5
 esn15 sn15 cmc search15 0 -0.5
-rsp15 sp15 cp15 16k
-rsn15 sn15 cn15 16k
+rsp15 sp15 cp15 2.7k
+rsn15 sn15 cn15 2.7k
 cop15 cp15 vss 40f
 con15 cn15 vss 40f
 xcmp15 cp15 cn15 strobe q15 vdd vss gruvane_comparator
@@ -202,8 +204,8 @@ csearch16 search16 0 1p
 rsearch16 search16 0 1e12
 esp16 sp16 cmc search16 0 0.5
 esn16 sn16 cmc search16 0 -0.5
-rsp16 sp16 cp16 16k
-rsn16 sn16 cn16 16k
+rsp16 sp16 cp16 6.7k
+rsn16 sn16 cn16 6.7k
 cop16 cp16 vss 40f
 con16 cn16 vss 40f
 xcmp16 cp16 cn16 strobe q16 vdd vss gruvane_comparator
@@ -213,8 +215,8 @@ csearch17 search17 0 1p
 rsearch17 search17 0 1e12
 esp17 sp17 cmc search17 0 0.5
 esn17 sn17 cmc search17 0 -0.5
-rsp17 sp17 cp17 16k
-rsn17 sn17 cn17 16k
+rsp17 sp17 cp17 2.7k
+rsn17 sn17 cn17 2.7k
 cop17 cp17 vss 40f
 con17 cn17 vss 40f
 xcmp17 cp17 cn17 strobe q17 vdd vss gruvane_comparator
@@ -224,8 +226,8 @@ csearch18 search18 0 1p
 rsearch18 search18 0 1e12
 esp18 sp18 cmc search18 0 0.5
 esn18 sn18 cmc search18 0 -0.5
-rsp18 sp18 cp18 16k
-rsn18 sn18 cn18 16k
+rsp18 sp18 cp18 6.7k
+rsn18 sn18 cn18 6.7k
 cop18 cp18 vss 40f
 con18 cn18 vss 40f
 xcmp18 cp18 cn18 strobe q18 vdd vss gruvane_comparator
@@ -235,8 +237,8 @@ csearch19 search19 0 1p
 rsearch19 search19 0 1e12
 esp19 sp19 cmc search19 0 0.5
 esn19 sn19 cmc search19 0 -0.5
-rsp19 sp19 cp19 16k
-rsn19 sn19 cn19 16k
+rsp19 sp19 cp19 2.7k
+rsn19 sn19 cn19 2.7k
 cop19 cp19 vss 40f
 con19 cn19 vss 40f
 xcmp19 cp19 cn19 strobe q19 vdd vss gruvane_comparator
@@ -246,8 +248,8 @@ csearch20 search20 0 1p
 rsearch20 search20 0 1e12
 esp20 sp20 cmc search20 0 0.5
 esn20 sn20 cmc search20 0 -0.5
-rsp20 sp20 cp20 16k
-rsn20 sn20 cn20 16k
+rsp20 sp20 cp20 6.7k
+rsn20 sn20 cn20 6.7k
 cop20 cp20 vss 40f
 con20 cn20 vss 40f
 xcmp20 cp20 cn20 strobe q20 vdd vss gruvane_comparator
@@ -257,8 +259,8 @@ csearch21 search21 0 1p
 rsearch21 search21 0 1e12
 esp21 sp21 cmc search21 0 0.5
 esn21 sn21 cmc search21 0 -0.5
-rsp21 sp21 cp21 16k
-rsn21 sn21 cn21 16k
+rsp21 sp21 cp21 2.7k
+rsn21 sn21 cn21 2.7k
 cop21 cp21 vss 40f
 con21 cn21 vss 40f
 xcmp21 cp21 cn21 strobe q21 vdd vss gruvane_comparator
@@ -268,8 +270,8 @@ csearch22 search22 0 1p
 rsearch22 search22 0 1e12
 esp22 sp22 cmc search22 0 0.5
 esn22 sn22 cmc search22 0 -0.5
-rsp22 sp22 cp22 16k
-rsn22 sn22 cn22 16k
+rsp22 sp22 cp22 6.7k
+rsn22 sn22 cn22 6.7k
 cop22 cp22 vss 40f
 con22 cn22 vss 40f
 xcmp22 cp22 cn22 strobe q22 vdd vss gruvane_comparator
@@ -279,8 +281,8 @@ csearch23 search23 0 1p
 rsearch23 search23 0 1e12
 esp23 sp23 cmc search23 0 0.5
 esn23 sn23 cmc search23 0 -0.5
-rsp23 sp23 cp23 16k
-rsn23 sn23 cn23 16k
+rsp23 sp23 cp23 2.7k
+rsn23 sn23 cn23 2.7k
 cop23 cp23 vss 40f
 con23 cn23 vss 40f
 xcmp23 cp23 cn23 strobe q23 vdd vss gruvane_comparator
@@ -290,8 +292,8 @@ csearch24 search24 0 1p
 rsearch24 search24 0 1e12
 esp24 sp24 cmc search24 0 0.5
 esn24 sn24 cmc search24 0 -0.5
-rsp24 sp24 cp24 16k
-rsn24 sn24 cn24 16k
+rsp24 sp24 cp24 6.7k
+rsn24 sn24 cn24 6.7k
 cop24 cp24 vss 40f
 con24 cn24 vss 40f
 xcmp24 cp24 cn24 strobe q24 vdd vss gruvane_comparator
@@ -301,8 +303,8 @@ csearch25 search25 0 1p
 rsearch25 search25 0 1e12
 esp25 sp25 cmc search25 0 0.5
 esn25 sn25 cmc search25 0 -0.5
-rsp25 sp25 cp25 16k
-rsn25 sn25 cn25 16k
+rsp25 sp25 cp25 2.7k
+rsn25 sn25 cn25 2.7k
 cop25 cp25 vss 40f
 con25 cn25 vss 40f
 xcmp25 cp25 cn25 strobe q25 vdd vss gruvane_comparator
@@ -312,8 +314,8 @@ csearch26 search26 0 1p
 rsearch26 search26 0 1e12
 esp26 sp26 cmc search26 0 0.5
 esn26 sn26 cmc search26 0 -0.5
-rsp26 sp26 cp26 16k
-rsn26 sn26 cn26 16k
+rsp26 sp26 cp26 6.7k
+rsn26 sn26 cn26 6.7k
 cop26 cp26 vss 40f
 con26 cn26 vss 40f
 xcmp26 cp26 cn26 strobe q26 vdd vss gruvane_comparator
@@ -323,8 +325,8 @@ csearch27 search27 0 1p
 rsearch27 search27 0 1e12
 esp27 sp27 cmc search27 0 0.5
 esn27 sn27 cmc search27 0 -0.5
-rsp27 sp27 cp27 16k
-rsn27 sn27 cn27 16k
+rsp27 sp27 cp27 2.7k
+rsn27 sn27 cn27 2.7k
 cop27 cp27 vss 40f
 con27 cn27 vss 40f
 xcmp27 cp27 cn27 strobe q27 vdd vss gruvane_comparator
@@ -334,8 +336,8 @@ csearch28 search28 0 1p
 rsearch28 search28 0 1e12
 esp28 sp28 cmc search28 0 0.5
 esn28 sn28 cmc search28 0 -0.5
-rsp28 sp28 cp28 16k
-rsn28 sn28 cn28 16k
+rsp28 sp28 cp28 6.7k
+rsn28 sn28 cn28 6.7k
 cop28 cp28 vss 40f
 con28 cn28 vss 40f
 xcmp28 cp28 cn28 strobe q28 vdd vss gruvane_comparator
@@ -345,8 +347,8 @@ csearch29 search29 0 1p
 rsearch29 search29 0 1e12
 esp29 sp29 cmc search29 0 0.5
 esn29 sn29 cmc search29 0 -0.5
-rsp29 sp29 cp29 16k
-rsn29 sn29 cn29 16k
+rsp29 sp29 cp29 2.7k
+rsn29 sn29 cn29 2.7k
 cop29 cp29 vss 40f
 con29 cn29 vss 40f
 xcmp29 cp29 cn29 strobe q29 vdd vss gruvane_comparator
@@ -356,8 +358,8 @@ csearch30 search30 0 1p
 rsearch30 search30 0 1e12
 esp30 sp30 cmc search30 0 0.5
 esn30 sn30 cmc search30 0 -0.5
-rsp30 sp30 cp30 16k
-rsn30 sn30 cn30 16k
+rsp30 sp30 cp30 6.7k
+rsn30 sn30 cn30 6.7k
 cop30 cp30 vss 40f
 con30 cn30 vss 40f
 xcmp30 cp30 cn30 strobe q30 vdd vss gruvane_comparator
@@ -367,14 +369,46 @@ csearch31 search31 0 1p
 rsearch31 search31 0 1e12
 esp31 sp31 cmc search31 0 0.5
 esn31 sn31 cmc search31 0 -0.5
-rsp31 sp31 cp31 16k
-rsn31 sn31 cn31 16k
+rsp31 sp31 cp31 2.7k
+rsn31 sn31 cn31 2.7k
 cop31 cp31 vss 40f
 con31 cn31 vss 40f
 xcmp31 cp31 cn31 strobe q31 vdd vss gruvane_comparator
 xwq31 q31 vss cparasitic c=10f
 
-* latches start reset
+* latches start reset, both sides, so that the nand stack of a mismatched latch has no
+* floating node in the operating point (a slow_cold seed fell back to a transient one)
+.ic v(xcmp1.qb)={vdd}
+.ic v(xcmp2.qb)={vdd}
+.ic v(xcmp3.qb)={vdd}
+.ic v(xcmp4.qb)={vdd}
+.ic v(xcmp5.qb)={vdd}
+.ic v(xcmp6.qb)={vdd}
+.ic v(xcmp7.qb)={vdd}
+.ic v(xcmp8.qb)={vdd}
+.ic v(xcmp9.qb)={vdd}
+.ic v(xcmp10.qb)={vdd}
+.ic v(xcmp11.qb)={vdd}
+.ic v(xcmp12.qb)={vdd}
+.ic v(xcmp13.qb)={vdd}
+.ic v(xcmp14.qb)={vdd}
+.ic v(xcmp15.qb)={vdd}
+.ic v(xcmp16.qb)={vdd}
+.ic v(xcmp17.qb)={vdd}
+.ic v(xcmp18.qb)={vdd}
+.ic v(xcmp19.qb)={vdd}
+.ic v(xcmp20.qb)={vdd}
+.ic v(xcmp21.qb)={vdd}
+.ic v(xcmp22.qb)={vdd}
+.ic v(xcmp23.qb)={vdd}
+.ic v(xcmp24.qb)={vdd}
+.ic v(xcmp25.qb)={vdd}
+.ic v(xcmp26.qb)={vdd}
+.ic v(xcmp27.qb)={vdd}
+.ic v(xcmp28.qb)={vdd}
+.ic v(xcmp29.qb)={vdd}
+.ic v(xcmp30.qb)={vdd}
+.ic v(xcmp31.qb)={vdd}
 .ic v(q1)=0
 .ic v(q2)=0
 .ic v(q3)=0
