@@ -23,15 +23,20 @@ def simulate(folder, name, title, parts, params=()):
             *(f".param {key}={value:.9g}" for key, value in params),
             ".end"]
     deck.write_text("\n".join(text) + "\n")
+    # stderr goes to a file of its own, because its notes can land inside a line of the output and
+    # hide a logged value (a fast_hot seed lost vref_op_v that way); both are checked
     log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    notes = folder / f"{name}.notes.log"
+    with open(log, "w") as out, open(notes, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
     text = log.read_text(errors="replace")
+    both = folder / f"{name}.all.log"
+    both.write_text(text + notes.read_text(errors="replace"))
     if done.returncode != 0:
-        raise MeasureError(f"{name}: ngspice exit code {done.returncode}, see {log}")
-    if faults := NGSPICE_FAULT.findall(text):
-        raise MeasureError(f"{name}: ngspice said '{faults[0].strip()}', see {log}")
-    check_log(log)
+        raise MeasureError(f"{name}: ngspice exit code {done.returncode}, see {both}")
+    if faults := NGSPICE_FAULT.findall(both.read_text()):
+        raise MeasureError(f"{name}: ngspice said '{faults[0].strip()}', see {both}")
+    check_log(both)
     return text
 
 
