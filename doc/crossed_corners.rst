@@ -6,7 +6,7 @@ high supply. The specification's ranges allow the other pairings as well, so eac
 testbench was run once outside CI at six crossings: ss at 70 C and 1.08 V, ff at 70 C and 1.08 V,
 ff at 0 C and 1.32 V, ss at 0 C and 1.32 V, and tt at 27 C and 1.2 V with the passives (rppd, cmim)
 at their worst and best case. Passives follow the process in the first four, as in the locked
-corners. Every run is without mismatch.
+corners. Every run is without mismatch, with the two-stage array extracted.
 
 Figures
 -------
@@ -15,33 +15,30 @@ Figures
 Crossing          Bias loop    Start-up    T/H memory    Decision     Settled     Held         cin        Edge INL
                   (dB)         (us)        (held LSB)    margin (ns)  fraction    movement     (fF)       (LSB)
 ================  ===========  ==========  ============  ===========  ==========  ===========  =========  ==========
-ss, 70 C, 1.08 V  -7.8         0.19        0.115         0.52         0.69        0.20         235        0.036
-ff, 70 C, 1.08 V  -8.0         0.12        0.047         0.93         0.84        0.56         258        0.034
-ff, 0 C, 1.32 V   -8.2         0.15        0.023         0.83         0.93        1.49         251        not run
-ss, 0 C, 1.32 V   -8.0         0.20        0.069         0.51         0.84        0.76         226        not run
-tt, passives wcs  -8.1         0.17        0.084         0.64         0.82        0.66         236        not run
-tt, passives bcs  -7.9         0.17        0.041         0.83         0.86        0.61         247        not run
+ss, 70 C, 1.08 V  -7.8         0.19        0.163         0.51         0.66        0.15         252        0.007
+ff, 70 C, 1.08 V  -8.0         0.12        0.052         0.92         0.88        0.07         276        0.020
+ff, 0 C, 1.32 V   -8.2         0.15        0.028         0.83         0.94        0.07         269        not run
+ss, 0 C, 1.32 V   -8.0         0.20        0.114         0.51         0.81        0.09         242        not run
+tt, passives wcs  -8.1         0.17        0.119         0.63         0.80        0.05         254        not run
+tt, passives bcs  -7.9         0.17        0.056         0.82         0.86        0.07         263        not run
 limit             -3           2           0.25          0.2          0.85        0.25         350        0.3
 ================  ===========  ==========  ============  ===========  ==========  ===========  =========  ==========
 
-Sources: ``bias_loop``, ``startup`` and ``th_step`` on the schematic, in a scratch configuration
-holding these six corners; ``comparator`` and ``hold_phase`` on the schematic, in the same kind of
-configuration, rerun with the comparator of commit 0d5f22a (8/0.13 um tail, 1 um resets); ``cin`` on the extracted array; the edge INL from the one-pass linearity deck without
-mismatch on the schematic, before the offset search became a pass of its own.
+Sources: ``bias_loop``, ``startup``, ``th_step``, ``comparator``, ``hold_phase``, ``cin`` and
+``linearity`` (the edge INL, at the two crossings of design review finding 21) with ``signoff sim``
+on a scratch configuration holding these six corners, on the circuits of the first commit of the
+two-stage array (5ac998f) with the array extracted from its layout. At ss, 70 C, 1.08 V and
+ff, 70 C, 1.08 V ``linearity`` also gave a peak INL without mismatch of 0.049 and 0.043 LSB and a
+first-stage output common mode of 0.25 and 0.30 V. No comparator made a wrong or missing decision
+at any crossing.
 
-What failed and what was mended
--------------------------------
+What failed
+-----------
 
-The start-up and loop gain testbenches chose their design current from the supply voltage, so at
-ss, 70 C, 1.08 V they would have rejected a working core whose current lies between the slow_cold
-and typical values. Both now judge the conducting state from the resistor's drop in thermal voltages
-at the simulated temperature (datasheet, Bias), and they pass at every crossing.
-
-The top edge at ff, 70 C, 1.08 V (design review, finding 21) kept its outermost transitions within
-0.04 LSB, and the held common mode there is 0.39 V, so nothing was changed for it.
-
-The settled fraction misses at ss, 70 C, 1.08 V, ss, 0 C, 1.32 V, ff, 70 C, 1.08 V and with
-worst-case passives, and the held movement misses at every crossing but the slow, hot one. Both rows
-miss at the locked corners as well, for the causes given in the datasheet's design notes on the
-array and the comparator, and they stand in the pending list. The crossings add no case of their own
-to them. Every other figure holds at every crossing.
+The settled fraction misses at ss, 70 C, 1.08 V (0.66), ss, 0 C, 1.32 V (0.81) and with worst-case
+passives (0.80), as it does at the locked corners typical and slow_cold, for the cause given in the
+datasheet's design notes on the amplifier array (Second stage sized at slow_cold), and it stands in
+the pending list. The slow process at 70 C is the worst case: the first stage's current falls with
+the bias and its loads are at their worst case. The crossings add no case of their own to it.
+Every other figure holds at every crossing, the held-sample movement included, which missed at
+every crossing but one before the second stage (1.49 held LSB at ff, 0 C, 1.32 V).

@@ -218,3 +218,53 @@ The first cut was then reworked so that every step of the hold phase has a row o
      - no change; ``linearity`` without mismatch at that crossing keeps the outermost transitions
        within 0.04 LSB of their places
      - ``linearity`` at ff, 70 C, 1.08 V and ss, 70 C, 1.08 V in the crossed-corner table
+
+Review of the second-stage revision
+-----------------------------------
+
+The extracted one-stage array missed the linearity rows at every corner, so a second gain stage was
+planned and reviewed before it was drawn, again by reading and arithmetic, with a solve of the model's
+resistor network at the measured typical parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 22
+     - Doubling the first stage's current takes the slow_cold stack of the edge preamplifiers above
+       1.08 V, as the 1.9 uA/um settling attempt did (tails out of saturation, gain 0.5)
+     - high
+     - the first stage keeps its pairs, tails and current density; its speed comes from a lighter
+       load, with the interpolation moved into the second stage
+     - ``linearity`` prints the first stage's gain and output common mode at every corner;
+       ``hold_phase`` at slow_cold and ss, 70 C, 1.08 V (crossed-corner table)
+   * - 23
+     - With the second stage behind 31 interpolated nodes the first stage's time constant counts
+       both node kinds (about 1.2 ns), and the cascade settles to 0.58 at slow_cold
+     - high
+     - the x2 interpolation in the second stage (16 amplifiers and 2 edge amplifiers), so each
+       first-stage output carries one 6/0.13 um pair; the first-stage output node is about 37 fF
+       with the pair (AC at slow_cold, schematic); slow_cold decides the sizing (datasheet, Second
+       stage sized at slow_cold)
+     - ``settled_fraction`` (``hold_phase``) and ``decision_margin`` (``comparator``) at every corner
+   * - 24
+     - The second stage's edge cannot copy the first stage's termination: its edge amplifier's input
+       crosses only 0.6 LSB beyond transition 31
+     - medium
+     - the termination taken from the model's network solve with the measured currents (R0, with
+       6 R0 between second-stage neighbours) and then set on ``linearity`` at the three corners
+     - ``inl_edge`` and ``model_inl_edge`` at every corner and at ff, 70 C, 1.08 V; the planted fault
+       ``second_termination_open.patch``, caught by ``inl_edge``
+   * - 25
+     - The CI run does not fit its budget: 318 to 388 CPU-minutes for the one-stage converter, and
+       signoff runs the 33 linearity samples before the converting runs
+     - medium
+     - per-run budgets (``linearity`` 2.5 minutes, ``convert`` and ``codes`` 15, ``model`` 7 a
+       corner, 220 CPU-minutes and 45 minutes on 8 cores in all), each measured in the clean-clone
+       run
+     - the README's run times and CPU total of the clean-clone ``.ci/run``
