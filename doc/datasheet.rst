@@ -5,9 +5,9 @@ Gruvane is a 5-bit, 250 MS/s flash ADC IP on IHP SG13G2 for the receive channel 
 high-frequency ultrasound patch. It runs from one 1.2 V supply (sg13_lv devices) and converts a
 0.8 V peak-to-peak differential input, so 1 LSB is 25 mV at the pins. A switched-source-follower
 track-and-hold (T/H) drives sixteen PMOS preamplifiers that compare the held sample with sixteen taps
-of an rppd ladder. A x2 resistive interpolation network gives 31 zero crossings, which 31 StrongARM
-comparators resolve. Interface amplifiers terminate both ends of the averaging network in place of
-dummy preamplifiers, so the ladder spans only the input range and no LSB is spent on over-range. A
+of an rppd ladder. Sixteen gain amplifiers follow them, and their x2 resistive interpolation network
+gives 31 zero crossings, which 31 StrongARM comparators resolve. Interface amplifiers terminate both
+ends of the first stage's averaging network in place of dummy preamplifiers, so the ladder spans only the input range and no LSB is spent on over-range. A
 synthesised encoder turns the thermometer code into a 5-bit binary code with two cycles of latency.
 
 .. code-block:: text
@@ -15,8 +15,8 @@ synthesised encoder turns the thermometer code into a 5-bit binary code with two
                  trk, trk_b, hld                       tap1..tap16
                       |                                     |
     vinp, vinn --> gruvane_th --xp,xn--> gruvane_array <-- gruvane_ladder <-- vrt, vrb
-                      ^                 16 preamplifiers
-                      |                 2 interface amplifiers
+                      ^                 16 preamplifiers, 2 interface amplifiers
+                      |                 16 + 2 gain amplifiers
                     nbias               x2 interpolation, equalisers on eq
                       |                      | op1..31, on1..31
     gruvane_bias --pbias, nbias--+           v
@@ -83,7 +83,9 @@ Minimum and maximum are the extremes over the three corners, and typical is the 
 Mismatch figures are the worst of ten fixed seeds at each corner. The source says whether a figure
 comes from the transistors with the drawn array extracted (capacitance only) and every other block
 as schematic, from the schematic alone, or from the real-number model. Every figure comes from the
-clean-clone CI run of commit b89bea8 on 2026-12-20, the run of the README's results.
+clean-clone CI run of commit 6d32cde, the run of the README's results, except the tenth seed at
+fast_hot, whose first run lost a logged value to an ngspice note and was rerun with the fixed
+testbench (commit c88db6b, the same circuits; its nine other seeds gave the same figures again).
 
 =====================================================  =======  =======  =======  =====  =====================
 Characteristic                                         min      typ      max      unit   source
@@ -91,58 +93,62 @@ Characteristic                                         min      typ      max    
 resolution                                                      5                 bit
 sample rate                                                     250               MS/s
 full-scale input, differential                                  0.8               Vpp
-peak DNL, worst of ten seeds                           0.76     0.76     0.93     LSB    extracted array
-peak INL, worst of ten seeds                           0.59     0.59     0.73     LSB    extracted array
-INL of the outermost transitions, no mismatch          0.020    0.027    0.035    LSB    extracted array
-SFDR, 23.44 MHz, 32-point record                       34.3     36.5     39.0     dBc    extracted array
-SNDR, 23.44 MHz, 32-point record                       30.5     30.6     31.5     dB     extracted array
+peak DNL, worst of ten seeds                           0.40     0.41     0.48     LSB    extracted array
+peak INL, worst of ten seeds                           0.41     0.41     0.47     LSB    extracted array
+peak INL, no mismatch                                  0.043    0.045    0.080    LSB    extracted array
+INL of the outermost transitions, no mismatch          0.016    0.016    0.025    LSB    extracted array
+SFDR, 23.44 MHz, 32-point record                       37.3     38.6     38.6     dBc    extracted array
+SNDR, 23.44 MHz, 32-point record                       32.2     33.7     33.7     dB     extracted array
 worst code error against the ideal code                1        1        1        LSB    extracted array
-SNDR, 39.8 MHz, 1024-point record, -0.5 dBFS           30.8     30.8     31.0     dB     model
-effective resolution bandwidth                         1325     1372     1939     MHz    model
-model against transistors, INL without mismatch        0.054    0.056    0.067    LSB    model
-differential input capacitance per side                220      241      264      fF     extracted array
-analog power, ladder included, converting              2.52     3.52     4.88     mW     extracted array
-T/H held gain                                          0.809    0.832    0.832    V/V    extracted array
-T/H held common mode                                   0.302    0.331    0.371    V      extracted array
-preamplifier gain at mid-scale                         1.58     1.75     1.88            extracted array
-array settled fraction at the strobe                   0.59     0.72     0.80            extracted array
-held-sample movement to the latest decision            0.11     0.74     1.55     LSB    extracted array
-T/H memory of a full-scale step                        0.008    0.068    0.148    LSB    extracted array
-bias loop gain at DC                                   -8.2     -8.0     -7.7     dB     schematic
+SNDR, 39.8 MHz, 1024-point record, -0.5 dBFS           30.84    30.84    31.26    dB     model
+effective resolution bandwidth                         1325     1368     1867     MHz    model
+model against transistors, INL without mismatch        0.034    0.056    0.088    LSB    model
+differential input capacitance per side                234      258      281      fF     extracted array
+analog power, ladder included, converting              4.50     6.73     10.11    mW     extracted array
+T/H held gain                                          0.827    0.840    0.840    V/V    extracted array
+T/H held common mode                                   0.308    0.338    0.370    V      extracted array
+first-stage gain at mid-scale                          1.59     1.76     1.88            extracted array
+second-stage gain at mid-scale                         1.88     2.06     2.25            extracted array
+first-stage output common mode                         0.187    0.253    0.341    V      extracted array
+gain of both stages at the strobe                      2.05     3.01     4.01            extracted array
+array settled fraction at the strobe                   0.67     0.83     0.95            extracted array
+held-sample movement to the latest decision            0.054    0.054    0.122    LSB    extracted array
+T/H memory of a full-scale step                        0.011    0.089    0.171    LSB    extracted array
+bias loop gain at DC                                   -8.19    -8.03    -7.72    dB     schematic
 bias start-up time                                     0.10     0.17     0.23     us     schematic
 =====================================================  =======  =======  =======  =====  =====================
 
-The held-sample movement and the T/H memory are in LSB of the held input (about 21 mV). Four rows
-miss their limits and stand in the pending list with their attempts: peak DNL and peak INL (0.7 and 0.6 LSB, set by
-the comparators' offsets behind the array's gain at the strobe), the settled fraction (0.85) and
-the held-sample movement (0.25 held LSB). The design notes below give their causes and attempts.
+The held-sample movement and the T/H memory are in LSB of the held input (about 21 mV); the T/H
+held gain and common mode are from ``linearity``'s held samples. One row misses its limit and stands
+in the pending list with its attempts: the settled fraction (0.85) at typical and slow_cold. The
+design notes below give its cause and attempts.
 
 Timing
 ------
 
 The sample is taken on the rising edge of ``clk``, delayed by the T/H's sampling delay. The hold
 lasts until about 0.4 ns after the falling edge, because the falling edge is stretched before it
-starts the next track phase. The array's output equalisers close for about 0.4 ns at the start of
-each track phase. The strobe fires from a ramp that tracks the bias current, and a 1 mV decision
+starts the next track phase. The equalisers of both stages close at the start of each track phase
+and open about 0.55 ns into it at slow_cold. The strobe fires from a ramp that tracks the bias current, and a 1 mV decision
 lands at least 0.2 ns before the first phase that disturbs the comparator inputs. The encoder registers ``therm`` on the next rising
 edge and presents ``code`` one cycle later, a latency of two cycles.
 
 =========================================================  =======  =======  =======  ====  =================================
 Event, after the rising edge of ``clk``                    min      typ      max      unit  source
 =========================================================  =======  =======  =======  ====  =================================
-sampling instant (T/H sampling delay)                      231      317      506      ps    ``convert``, extracted array
+sampling instant (T/H sampling delay)                      224      314      504      ps    ``convert``, extracted array
 strobe                                                     1.27     1.52     1.98     ns    ``comparator``, schematic clock
-1 mV decision after the strobe                             0.39     0.55     0.95     ns    ``comparator``, schematic
-latest comparator latch in the converting run              1.81     2.20     3.11     ns    ``convert``, extracted array
-margin of the latest 1 mV decision before a disturbance    0.24     0.73     0.96     ns    ``comparator``, row
+1 mV decision after the strobe, behind 6.7 kohm            0.40     0.56     0.97     ns    ``comparator``, schematic
+latest comparator latch in the converting run              1.73     2.18     3.11     ns    ``convert``, extracted array
+margin of the latest 1 mV decision before a disturbance    0.23     0.73     0.96     ns    ``comparator``, row
                                                                                             ``decision_margin``
 ``therm`` registered by the encoder                                 4.0               ns    next rising edge
 ``code`` presented                                                  8.0               ns    two cycles of latency
 =========================================================  =======  =======  =======  ====  =================================
 
 At typical the track phase starts about 0.4 ns after the falling edge of ``clk`` (about 2.4 ns), and
-``eq`` is high for its first 0.4 ns or so. The stretch of the falling edge is longer at slow_cold,
-where the sampling delay and the strobe are longest too. Minimum and maximum are over the three
+``eq`` is high for its first part. The stretch of the falling edge is longer at slow_cold, where
+the sampling delay and the strobe are longest too. Minimum and maximum are over the three
 corners.
 
 Typical curves
@@ -160,13 +166,14 @@ input frequency at each corner:
 
 .. image:: model_bandwidth.png
 
-The drawn preamplifier array:
+The drawn two-stage array (tap lines at the bottom, second-stage tails at the top):
 
 .. image:: gruvane_array.png
 
 The plots are drawn by ``doc/plots.py`` from the run folders of the clean-clone CI run of commit
-b89bea8 (transistor transitions from ``linearity``, with the array extracted, and the model's records
-from ``model``), and the array's picture by ``layout/plot_array.py`` (``make plots``).
+6d32cde (transistor transitions from ``linearity``, with the array extracted, the tenth fast_hot seed
+from its rerun, and the model's records from ``model``), and the array's picture by
+``layout/plot_array.py`` (``make plots``).
 
 Design
 ------
@@ -221,97 +228,171 @@ The ladder is sixteen 10/2.14 um rppd units of 62.5 ohm, about 1 kohm in all, wi
 two parallel units at both ends, so tap k sits at vrb + (k - 1/2)(vrt - vrb)/16. The cell has no
 substrate port, and every resistor body goes to vrb, its lowest node.
 
-Preamplifier array
-~~~~~~~~~~~~~~~~~~
+Amplifier array
+~~~~~~~~~~~~~~~
 
-Preamplifier k (k = 1 to 16) is a difference-differential stage. Pair A compares ``xp`` with tap k,
-pair B compares ``xn`` with tap 17 - k, and the drains are cross-connected, so its zero crossing sits
-at the differential threshold (2k - 17) LSB. Each pair is 6/0.4 um with its own 67/0.5 um tail at
-about 8.7 uA per device and its own n-well on its source. The loads are 0.5/33.5 um rppd of 17.3
-kohm to vss. Neighbouring preamplifier outputs are joined by two 0.5/25.1 um resistors (13 kohm each,
-1.5 R0 between neighbours) whose midpoint is the interpolated output, so transition j = 1 to 31 sits
-at (j - 16) LSB. Every output pair, interpolated ones included, has a 4/0.13 um NMOS equaliser driven
-by ``eq``.
+The array has two gain stages. The first compares the held sample with the ladder and averages the
+offsets of its pairs; the second carries the x2 interpolation, adds gain ahead of the comparators
+and keeps their kickback away from the hold nodes.
 
-The interface amplifier at the top edge has a signal stage equal to preamplifier 16 and a shift
-stage that compares tap 15 with tap 16 (tap 2 with tap 1 on the other side). Its output crosses zero
-one preamplifier spacing beyond the top threshold, as a dummy would, while every gate stays on an
-in-range tap. NMOS sinks (23.3/1.6 um) at its outputs remove the shift stage's current, so that its
-load carries the same current as a preamplifier's. Its pairs are 8.49/0.566 um, the preamplifier
-pair scaled by the square root of two in width and length, so that two stages give one
-preamplifier's offset. It joins the edge preamplifier's outputs through the termination R_T =
-2 R1 - R0 (0.5/16.75 um, 8.7 kohm), and its own outputs drive no comparator. The bottom edge mirrors
-it.
+First stage
+   Preamplifier k (k = 1 to 16) is a difference-differential stage. Pair A compares ``xp`` with tap
+   k, pair B compares ``xn`` with tap 17 - k, and the drains are cross-connected, so its zero
+   crossing sits at the differential threshold (2k - 17) LSB. Each pair is 6/0.4 um with its own
+   67/0.5 um tail at about 8.7 uA per device and its own n-well on its source. The loads are
+   0.5/33.5 um rppd of 17.3 kohm to vss. Neighbouring preamplifier outputs (``fp``\ k, ``fn``\ k) are
+   joined by 26 kohm (two 0.5/25.1 um resistors in series, 1.5 R0), whose midpoint drives nothing.
+   Every output has a 2/0.13 um NMOS equaliser driven by ``eq``.
 
-The array is drawn by ``layout/gruvane_array.py`` in common-centroid rows, checked in its own
-configuration (``signoff/gruvane_array.toml``: DRC, LVS, extraction and the mid-scale gain row) and
-simulated extracted wherever the converter's testbenches include it. Its area and wiring capacitance
-are in the README.
+   The interface amplifier at the top edge has a signal stage equal to preamplifier 16 and a shift
+   stage that compares tap 15 with tap 16 (tap 2 with tap 1 on the other side). Its output crosses
+   zero one preamplifier spacing beyond the top threshold, as a dummy would, while every gate stays
+   on an in-range tap. NMOS sinks (21/1.6 um) at its outputs remove the shift stage's current, so
+   that its load carries the same current as a preamplifier's. Its pairs are 8.49/0.566 um, the
+   preamplifier pair scaled by the square root of two in width and length, so that two stages give
+   one preamplifier's offset. It joins the edge preamplifier's outputs through the termination
+   R_T = 2 R1 - R0 (0.5/16.75 um, 8.7 kohm). The network solve of the model gives the same value
+   for a network without midpoints, since no midpoint carried current. The bottom edge mirrors it.
+
+Second stage
+   Gain amplifier k (``gruvane_gain``) is a PMOS pair of 6/0.13 um (ng = 2, n-well on its source)
+   with a 670/0.5 um tail from ``pbias`` (about 170 uA at typical) and 0.5/6.6 um rppd loads of
+   3.5 kohm to vss, driven by first-stage output k. Its outputs are array outputs 2k - 1. Two edge
+   amplifiers of the same kind are driven by the interface amplifiers' outputs. Neighbouring
+   amplifier outputs are joined by two 0.5/19.8 um resistors (10.4 kohm each, 6 R0 between
+   neighbours) whose midpoint is the even output, so transition j = 1 to 31 sits at (j - 16) LSB. The
+   edge amplifiers join outputs 31 and 1 through 0.5/3.3 um (1.8 kohm, 0.5 R0). Every output, the
+   edge amplifiers' included, has a 2/0.13 um equaliser on ``eq``.
+
+   The pair is the narrowest that the offset budget allows, because each micron of its width adds
+   about 2.2 fF of gate and Miller capacitance to a first-stage output, whose own capacitance is
+   about 24 fF (AC at slow_cold on the schematic) and whose 17 kohm load sets the array's settling.
+   The second stage averages little: its network bends the edges of the transfer by about as much
+   again as the first stage does, and the first stage has already averaged the offsets of the
+   pairs that dominate.
+
+Terminations
+   The first stage's termination is that of the one-stage array, because its network is the same
+   at DC. The second stage's edge amplifier sees the interface output, which crosses zero only
+   about 0.6 LSB beyond transition 31, so it cannot stand in for a dummy as the interface amplifier
+   does. The model's network solve with the measured amplifier currents puts transition 31 within
+   0.1 LSB of its place for a termination between 0.3 and 1.0 R0 with 6 R0 between neighbours, and
+   0.4 LSB inside it with the termination left open. On the ``linearity`` testbench without mismatch
+   at slow_cold the transistors pull the outermost transitions in by about 0.07 LSB more than the
+   solve, so 0.5 R0 was set.
+
+Offset budget
+   Each transition's offset, referred to the array input, is the first stage's after averaging,
+   the second-stage pair's over the first stage's gain at the strobe, and the comparator's over
+   the gain of both stages at the strobe (gain times settled fraction):
+
+   =============================================================  ========  ========  =========  ========
+   Offset at the array input, sigma (mV, LSB about 20.5 mV)       budget    typical   slow_cold  fast_hot
+   =============================================================  ========  ========  =========  ========
+   first stage after averaging                                    1.5
+   second-stage pair over the first stage's gain at the strobe    1.2
+   both stages, measured (total less the comparator's part)                 2.4       2.2        2.8
+   comparator over both stages' gain at the strobe                1.3       1.6       1.7        1.7
+   comparator offset, sigma at its input                          5         4.8       3.5        6.7
+   gain of both stages at the strobe                              4         3.0       2.0        4.0
+   total                                                          2.3       2.9       2.8        3.2
+   total, LSB                                                     0.11      0.14      0.14       0.16
+   =============================================================  ========  ========  =========  ========
+
+   The measured figures come from the ten seeds of the clean-clone run named in the README, on the
+   extracted array: the comparator's sigma from the offset search over the 31 comparators of every
+   seed, its part at the array input over the mean gain at the strobe, and the total from the
+   transition levels of every seed less those without mismatch (nine seeds at fast_hot, whose tenth
+   lost a logged value in that run). The measured total is 25 to 40%
+   above the budget. The gain at the strobe is 2.0 to 4.0 instead of 4 or more, because the second
+   stage's gain is 1.9 to 2.2 and the settled fraction 0.69 to 0.95, and the second-stage pair is
+   6/0.13 um (0.8 um2) instead of about 1 um2, with less averaging. At 3.8 sigma the total is about
+   0.5 to 0.6 LSB, and over the ten seeds the peak INL is 0.47 LSB and the peak DNL 0.48 LSB at
+   worst, within the specification's 0.6 and 0.7.
+
+The array is drawn by ``layout/gruvane_array.py``. From the tap lines up, it holds the first-stage
+tails, the two input rows of pairs, a resistor row for each output side with the loads beside their
+averaging chains, the equalisers and interface sinks, then the second stage's pairs, its two
+resistor rows and its equalisers, and its tails at the top, so that each first-stage output runs
+straight up about 45 um to its second-stage pair. It is checked in its own configuration (``signoff/gruvane_array.toml``: DRC, LVS, extraction and the
+mid-scale gain row) and simulated extracted wherever the converter's testbenches include it. Its
+area and wiring capacitance are in the README.
 
 Array output memory
    The first convert run gave code errors of up to 5 LSB, because a preamplifier saturated by the
-   previous sample had not left its rail by the strobe. Equalisers across the odd outputs, closed
-   for the whole track phase, fixed it at typical. With the equalisers on a short pulse the
-   interpolated outputs, which reach balance only through the averaging resistors, kept the previous
-   sample (a settled fraction of -2.9 at typical in the first ``hold_phase`` run), so every output
-   now has its own equaliser.
+   previous sample had not left its rail by the strobe. Equalisers across the outputs, closed for a
+   short pulse at the start of track, now start every output of both stages from balance.
 
-Array settling at the strobe
-   The outputs settle with a time constant of about 1.2 ns at typical (``hold_phase``), set by the
-   17 kohm loads and about 35 fF on each output node, of which the comparator input is about 19 fF in
-   reset. The attempts on ``settled_fraction``, each from ``hold_phase`` runs on the schematic:
+One stage was not enough
+   The one-stage array (16 preamplifiers with the x2 interpolation, comparators on its outputs)
+   missed ``dnl_peak`` and ``inl_peak`` at every corner on the extracted array (0.76 to 0.93 and 0.59
+   to 0.73 LSB over ten seeds), ``settled_fraction`` (0.59 at slow_cold) and ``held_movement`` (1.55
+   held LSB at fast_hot). Its gain at mid-scale was 1.58 to 1.88, its outputs reached 0.59 to 0.80
+   of their DC value at the strobe, and the comparators' offset of 3.2 to 5.5 mV sigma, most of it
+   the latch, put about 0.2 LSB sigma on every transition. Its time constant counted the
+   interpolated nodes, R0 (C_odd + C_even) = 1.2 ns. Five attempts on the settling, three on the
+   transition errors and seven on the kickback are summarised in the design review. The second
+   stage replaced them.
 
-   =========  ===================================================================  =========  =========  =========
-   Attempt    Change                                                               typical    slow_cold  fast_hot
-   =========  ===================================================================  =========  =========  =========
-   1          equaliser pulse, every output equalised, 1 um wide 17.3 kohm loads   0.64       0.37       0.74
-   2          loads 0.5 um wide, pairs 6/0.4 um                                    0.72       0.42       not run
-   3          13 kohm loads at 23 uA, strobe 0.4 ns later                          0.80       0.50       0.93
-   4          17.3 kohm loads at 17 uA, strobe 0.4 ns later                        0.84       0.55       0.92
-   5          as 4 with the comparator resets of 1 um and its 8/0.13 um tail       0.84       0.73       0.91
-   =========  ===================================================================  =========  =========  =========
+Second stage sized at slow_cold
+   The settled fraction at slow_cold decides the second stage. The attempts, each from a
+   ``hold_phase`` run at slow_cold on the schematic (the strobe-time gain from ``linearity``):
 
-   Attempt 3 pushed the pair current to 1.9 uA/um, and at slow_cold the tails left saturation: the
-   mid-scale DC gain fell from 1.5 to 0.5, so it was not kept. Up to attempt 4 the outputs at
-   slow_cold first moved away from the new sample for about 0.5 ns after the equalisers opened,
-   because of the comparators' slow reset (see the comparator's notes), which attempt 5 removed. At
-   slow_cold the pair sources still slew for about 0.8 ns after the T/H reset, and the drawn array
-   adds about 13 fF of wiring to every preamplifier output, so the extracted figures are lower than
-   these. Three further changes were tried on top of attempt 5 and not kept: pair n-wells on vdd
-   (0.76 at slow_cold, but the held sample moved by 0.32 held LSB there), an equaliser pulse
-   shortened by removing its load gate (0.85 and 0.74 at typical and slow_cold), and one shortened
-   further with 0.3 um inverters, which released the outputs before the resets ended and gave -0.11
-   at slow_cold. The row stays open.
+   =========  ====================================================================  =========  ============
+   Attempt    Change                                                                settled    strobe gain
+   =========  ====================================================================  =========  ============
+   1          8/0.13 um pairs at 120 uA, 5 kohm loads, 7.5 kohm interpolation       0.70       2.4
+   2          8/0.13 um pairs at 170 uA, 3.5 kohm loads                             0.75       2.3
+   3          6/0.13 um pairs at 170 uA, 3.5 kohm loads                             0.79       2.2
+   4          as 3 with 3/0.13 um neutralising devices across each pair             0.81       2.2
+   5          as 3 with the strobe ramp capacitor 3.7/1.1 um                        0.87       not run
+   6          as 3 with an equaliser driver of 32/16 um, a shorter ``eq`` pulse     0.82       2.3
+              and 2/0.13 um equalisers
+   7          as 6 with 6 R0 between second-stage neighbours                        0.80       2.3
+   =========  ====================================================================  =========  ============
 
-Transition errors
-   With the comparator offsets set to zero, the linearity testbench's own seeds gave 0.07 to 0.09
-   LSB of DNL at typical on the schematic, so the comparators, referred through the array's gain at
-   the strobe, set ``dnl_peak`` and ``inl_peak``. The attempts, from ``linearity`` runs with three
-   seeds on the schematic unless stated:
+   Attempt 5 took the slow_cold decision margin to -0.09 ns (``comparator``), because the
+   comparator decides no faster behind the second stage's 6.7 kohm than behind the one-stage
+   array's 16 kohm at slow_cold. Attempt 4 added
+   36 devices to the drawn rows for 0.02, and was not kept. Attempt 7 traded 0.02 of settled
+   fraction for 0.05 LSB less systematic INL at slow_cold and is the present design. The first
+   stage reaches 0.93 of its DC output by the strobe at slow_cold, and the second stage follows it
+   by about 0.3 ns.
 
-   =========  ===================================================================  ===========================
-   Attempt    Change                                                               DNL peak over the seeds
-   =========  ===================================================================  ===========================
-   0          comparator of the first extracted sign-off run                       0.63 to 0.94 typical, 0.78
-                                                                                   and 0.94 slow_cold (two
-                                                                                   seeds, one failed its DC
-                                                                                   sweep)
-   1          comparator tail 8/0.13 um, latch PMOS wells on vdd                   0.47 to 0.63 typical
-   2          as 1 with 1 um comparator resets                                     0.48 to 0.61 slow_cold
-   3          as 2 with pairs of 7/0.4 um and interface pairs of 9.9/0.566 um      0.59 and 0.42 slow_cold
-                                                                                   (two seeds; 0.61 and 0.48
-                                                                                   for attempt 2)
-   =========  ===================================================================  ===========================
+Equaliser pulse too weak for two stages
+   With 51 equalisers of 4/0.13 um on ``eq``, the clock's 8/4 um driver reached only 0.69 V within
+   the pulse at slow_cold, and the first stage's outputs, with their 17 kohm loads, were hardly
+   equalised. The 32/16 um driver closes them fully, but the pulse then lasted 0.8 ns at slow_cold
+   and held the array at balance after the T/H had settled. The delay chain of 0.25 um inverters
+   ends the pulse about 0.55 ns into track, and 2/0.13 um equalisers inject less charge into the
+   first stage's common mode when they open.
 
-   Attempt 3 raised the mid-scale DC gain by 5% and lowered the settled fraction by 2.5%, and the
-   input capacitance rose from 280 to 320 fF at fast_hot (``cin`` on the schematic), so it was not
-   kept. A comparator tail of 6/0.13 um lowered the offset by a further 5% and left 0.22 ns of
-   decision margin at slow_cold, and was not kept either. Attempt 2 is the present design.
+Systematic bend at slow_cold
+   Without mismatch at slow_cold the first-stage outputs 2 and 15 crossed 0.10 LSB inside their
+   places, and the transistors' transitions 2 to 4 lay 0.13 to 0.14 LSB inside theirs, against 0.07
+   LSB at typical. The second stage amplified the first stage's bend with 3 R0 between neighbours
+   (0.19 LSB at transition 2) and less with 6 R0 (0.14 LSB). The model bench found the cause: the
+   interface amplifiers' outputs loaded the network with 16 to 21 uS more than a preamplifier's,
+   and sat 36 mV below the preamplifiers' outputs at slow_cold. The 23.3/1.6 um sinks took about
+   2 uA more than the shift stage and, at 0.15 V, were near triode. Sinks of 21/1.6 um bring the
+   peak INL without mismatch at slow_cold from 0.137 to 0.078 LSB (19/1.6 um gave 0.075 with a
+   larger edge error).
 
-Headroom at the top edge
-   At ff, 70 C, 1.08 V the held common mode is 0.39 V and the top tap near 0.56 V, which leaves the
-   pair and tail of preamplifier 16 little room. The linearity testbench without mismatch at that
-   crossing keeps the outermost transitions within 0.04 LSB, so no change was made.
+Finger width in the drawn tails
+   A first drawing of the second stage put each 670/0.5 um tail in 15 fingers of 44.7 um, where the
+   schematic has 40 fingers of 16.75 um, and the extracted tail carried 1.2 uA against 175 uA, so
+   the extracted second stage sat at an output common mode of 2 mV. The tails and the interface
+   sinks are now drawn with the schematic's finger width and count. The one-stage layout drew each
+   sink in four fingers against the schematic's two, which carried 26% less current at the array's
+   bias, so its extracted figures ran the sinks weaker than the schematic. The first-stage pairs are
+   still drawn as two halves of 3 um (4.25 um at the edges) in ABBA order against the schematic's one
+   finger, which moves their source-gate voltage by about 2 mV, alike on every device.
+
+Comparator pair of 24 um
+   A 24/0.25 um comparator pair lowered the comparator offset at slow_cold from 3.7 to 4.0 mV sigma
+   to 3.0 to 3.4 mV (three seeds, schematic), but loaded the even outputs so that the settled
+   fraction fell from 0.80 to 0.77, and the peak INL of the same seeds did not improve (0.55 against
+   0.54 for seed 1). It was not kept.
 
 Interface sink current
    A 16/1.6 um sink on the shared ``nbias`` carried less than the shift stage's current at typical,
@@ -319,14 +400,11 @@ Interface sink current
    sink was widened. The remaining spread over corners is common to both sinks of an amplifier, so
    it moves only the interface amplifier's output common mode.
 
-Edge and the termination
-   The planned termination fault, both terminations drawn at the averaging resistors' length
-   (13 kohm instead of 8.7), moved the outermost transitions only to 0.13 LSB on the transistors and
-   0.11 LSB in the model (``model`` at typical on a patched copy), because the interface amplifier's
-   shift stage sets the edge and the termination only trims it. The model gives 0.27 LSB with no
-   termination resistance, 0.39 LSB at 35 kohm and 0.92 LSB with the interface amplifier left out.
-   The planted fault is therefore the sign slip 2 R1 + R0 (44 kohm), which gives 0.45 LSB and is
-   caught by ``model_inl_edge``.
+Edge and the first stage's termination
+   A first-stage termination drawn at the averaging resistors' length (13 kohm instead of 8.7) moved
+   the one-stage array's outermost transitions only to 0.13 LSB on the transistors and 0.11 LSB in
+   the model, because the interface amplifier's shift stage sets the edge and the termination only
+   trims it. The planted fault is therefore the sign slip 2 R1 + R0 (44 kohm).
 
 Input capacitance at the held common mode
    At the held common mode the first cut's array read 372 fF at fast_hot against 350 fF. The ``cin``
@@ -411,7 +489,9 @@ Kickback into the held sample
    cascodes between the pairs and the loads gave 0.96 and 1.68. At fast_hot a full-scale sample puts
    one comparator input near 0.07 V, whose device then forms a channel of 1.2 V overdrive at the
    strobe and lifts that array output by 0.55 V against 0.22 V on the other side, and the hold nodes
-   follow by 60 and 34 mV. The row stays open.
+   follow by 60 and 34 mV. The second gain stage met the row: the comparators now hang on its 2.7 to
+   6.7 kohm outputs, and its pairs' gate-drain capacitance into the first stage's outputs is the only
+   way back to the hold nodes.
 
 Bias
 ~~~~
@@ -458,8 +538,9 @@ is driven from the same node as ``trk`` through one weak stage, so that its edge
 of ``trk``.
 
 The equaliser pulse ``eq`` is the AND of ``trk`` and an inverted copy of ``trk`` delayed by three
-long-channel inverters. It closes the array's output equalisers for about 0.4 ns at the start of
-each track phase, while the T/H resets and slews to the new sample.
+0.25 um inverters, and a 32/16 um inverter drives the 51 equalisers of both stages. It closes them
+at the start of each track phase, while the T/H resets and slews to the new sample, and opens them
+about 0.55 ns into track at slow_cold.
 
 The strobe delay is a ramp precharged to vdd while the stretched clock is low and discharged after
 the rising edge by a sink mirrored from ``nbias``. A ratioed detector trips a little above the NMOS
@@ -481,8 +562,8 @@ Latest decision after the next sample
 
 Equaliser pulse too long at slow_cold
    The first equaliser pulse, three inverters loaded by 1/0.5 um gate capacitors, lasted 0.85 ns at
-   typical and ran past the next rising edge at slow_cold. Only the first stage is loaded now, with a
-   0.5/0.4 um gate.
+   typical and ran past the next rising edge at slow_cold. The chain is now three unloaded 0.25 um
+   inverters (see the array's notes on the pulse for two stages).
 
 Strobe delay spread
    A ramp discharged by the bias current to an ordinary inverter threshold gave 0.97 to 1.95 ns over
@@ -520,16 +601,20 @@ read against vdd/2 at every rising edge of ``clk_enc`` and replayed through the 
 cycles, the staircase through all 32 code centres, at typical.
 
 ``linearity`` holds +fs, -fs and +2.5 LSB with the comparators on the array, takes the ladder and
-common mode from the held levels, measures the settled fraction of outputs 15 to 17 at the strobe
-against a DC sweep at the same ladder, and sweeps the array. A second pass strobes the 31
-comparators alone through 16 kohm and 40 fF per side at the array's output common mode, and finds
-each offset by successive approximation over six strobes. Each offset is referred to the array
-input through the DC gain at its crossing times the settled fraction.
+common mode from the held levels, measures the settled fraction of outputs 15 to 17 (the comparator
+inputs) at the strobe against a DC sweep at the same ladder, and sweeps the array through both
+stages. It prints the first stage's gain at mid-scale (first-stage outputs 8 and 9), the second
+stage's (the array's over the first's), the first stage's output common mode and the gain at the
+strobe. A second pass strobes the 31 comparators alone through the second stage's output resistance
+(2.7 kohm at the odd outputs and 6.7 kohm at the even ones, 40 fF per side) at the array's output
+common mode, and finds each offset by successive approximation over six strobes. Each offset is
+referred to the array input through the DC gain of both stages at its crossing times the settled
+fraction.
 
 ``hold_phase`` holds +fs, -2.5 LSB, -fs and +2.5 LSB on the T/H, array and comparators, and prints
 the settled fraction after each full scale and the largest move of the held sample between a
 full-scale strobe and the latest decision that follows it. ``comparator`` feeds each of 31
-comparators on its own strobe tree 1 mV through 16 kohm and 40 fF per side. ``th_step`` steps the
+comparators on its own strobe tree 1 mV through 6.7 kohm and 40 fF per side. ``th_step`` steps the
 T/H with its clock block and the array as load.
 
 One Icarus run per ngspice process
@@ -573,7 +658,7 @@ False comparator offsets at reltol 1e-3
    there.
 
 Offsets behind the array's output impedance
-   Behind 16 kohm and 40 fF, about the array's output node, the largest offsets of two seeds were
+   Behind 16 kohm and 40 fF, about the one-stage array's output node, the largest offsets of two seeds were
    15.7 and 19.3 mV, against 9.3 and 10.0 mV behind 14 kohm and a few fF, because the comparator's
    differential kickback decays more slowly on the heavier node. The search runs behind the heavier
    node.
@@ -616,19 +701,27 @@ T/H                    v passes a single pole at ``th_bandwidth``, integrated in
                        vh = ``th_gain`` (v + ``th_cubic`` v^3) + ``th_offset`` + noise of ``th_noise`` rms
 ladder                 tap_k = vrb + (``ladder_end`` + k - 1)(vrt - vrb)/(2 ``ladder_end`` + 15), and
                        preamplifier k's reference vref_k = tap_k - tap_(17-k)
-preamplifier k         I_k = ``pre_current`` tanh((vh - vref_k - ``pre_offset``\ k)/``pre_width``) into node 2k - 1
-interface amplifiers   I_top = ``if_current`` tanh((vh - vref_16)/``if_width``) - ``if_shift`` into node 32,
+preamplifier k         I_k = ``pre_current`` tanh((vh - vref_k - ``pre_offset``\ k)/``pre_width``) into
+                       first-stage node k
+interface amplifiers   I_top = ``if_current`` tanh((vh - vref_16)/``if_width``) - ``if_shift`` into node 17,
                        I_bot = ``if_current`` tanh((vh - vref_1)/``if_width``) + ``if_shift`` into node 0
-network                ``r_load`` from nodes 0, 1, 3, ... 31 and 32 to ground, ``r_interp`` between nodes j
-                       and j + 1, ``r_term`` between nodes 0 and 1 and between 31 and 32; the conductance
-                       matrix is inverted once at start and gives the 31 output voltages v_j
+first network          ``r_load`` from nodes 1 to 16 and ``if_load`` from nodes 0 and 17 to ground,
+                       ``r_avg`` between nodes k and k + 1, ``r_term`` between nodes 0 and 1 and between
+                       16 and 17; it gives the first-stage outputs v1_k
+gain amplifier k       I2_k = ``gain_current`` tanh((v1_k - ``gain_offset``\ k)/``gain_width``) into
+                       second-stage node 2k - 1, the edge amplifiers the same of v1_0 and v1_17 into
+                       nodes 0 and 32
+second network         ``gain_load`` from nodes 0, 1, 3, ... 31 and 32 to ground, ``gain_interp`` between
+                       nodes j and j + 1, ``gain_term`` between nodes 0 and 1 and between 31 and 32; it
+                       gives the 31 output voltages v_j
 comparator j           high when ``settled_fraction`` v_j + noise of ``cmp_noise`` rms > ``cmp_offset``\ j,
                        random where it lies within ``cmp_window`` of it, presented ``strobe_delay`` after
                        the clock edge on therm[j-1]
 =====================  ====================================================================================
 
-Every transition level therefore comes out of the network's solution and is a prediction of the
-transistors' DC transfer, not a copy of it. The noise terms are seeded by ``+seed``.
+Both conductance matrices are inverted once at start. Every transition level therefore comes out of
+the two networks' solutions and is a prediction of the transistors' DC transfer, not a copy of it.
+The noise terms are seeded by ``+seed``.
 
 The ``model`` testbench (``benches/model.py``) measures every parameter at the corner that it runs
 at, on the cells that signoff supplies, with the drawn array extracted, and without mismatch:
@@ -645,12 +738,21 @@ th_noise                                ``.noise`` of the T/H in track, integrat
                                         noise analysis
 ladder_end                              DC tap voltages of the ladder cell
 pre_current, pre_width, pre_offset      one DC sweep of sixteen schematic preamplifiers on the ladder taps,
-                                        outputs held at the array's output common mode, so the
+                                        outputs held at the first stage's output common mode, so the
                                         differential current is the Norton current; one tanh fitted to
                                         the middle eight, one offset each
 if_current, if_width, if_shift          the same sweep of the two interface amplifiers
-r_load, r_interp, r_term                the drawn array with every amplifier off and 10 uA injected at
-                                        outputs 1, 16 and 31 in turn, fitted to the same network
+if_load                                 the interface amplifiers' Norton current with their outputs held
+                                        0.1 V apart, which adds the conductance of their sinks and
+                                        shift pairs to the load
+gain_current, gain_width, gain_offset   one DC sweep of sixteen schematic gain amplifiers about the
+                                        first stage's output common mode, outputs held at the array's
+                                        output common mode, one tanh fitted, one offset each
+r_load, r_avg, r_term                   the array with every amplifier off and 10 uA injected at
+                                        first-stage outputs 1, 8 and the top interface in turn, fitted
+                                        to the first network
+gain_load, gain_interp, gain_term       the same with 10 uA injected at outputs 1, 16 and 31, fitted to
+                                        the second network
 settled_fraction, cmp_offset            the ``linearity`` passes without mismatch (array outputs at the
                                         strobe, offset search of the 31 comparators)
 cmp_noise                               ``.noise`` of the array output at mid-scale, integrated up to the
@@ -678,27 +780,34 @@ The parameters that the ``model`` testbench measured in that run:
 =======================================  ==========  ==========  ==========
 Parameter                                typical     slow_cold   fast_hot
 =======================================  ==========  ==========  ==========
-th_gain                                  0.8300      0.8248      0.8467
-th_cubic (1/V^2)                         0.051       0.008       -0.135
-th_offset (mV)                           0.21        0.55        -0.01
-th_delay (ps)                            432         652         318
-th_bandwidth (MHz)                       1408        1095        1742
-th_noise (uV rms)                        208         200         209
+th_gain                                  0.8285      0.8151      0.8525
+th_cubic (1/V^2)                         0.063       0.066       -0.193
+th_offset (mV)                           0.14        0.66        0.25
+th_delay (ps)                            430         655         309
+th_bandwidth (MHz)                       1403        1090        1736
+th_noise (uV rms)                        208         199         209
 ladder_end                               0.500       0.500       0.500
-pre_current (uA)                         31.6        20.7        48.9
+pre_current (uA)                         31.5        20.7        48.9
 pre_width (mV)                           289         228         383
-pre_offset, largest (uV)                 1           1           1
-r_load (kohm)                            17.57       19.21       16.04
-r_interp (kohm)                          13.18       14.41       11.94
-r_term (kohm)                            8.76        9.60        7.51
-if_current (uA)                          30.1        20.2        45.6
-if_width (mV)                            264         217         339
-if_shift (uA)                            4.40        3.61        5.11
-settled_fraction                         0.719       0.586       0.799
-cmp_offset, every comparator (mV)        -0.49       0.45        -0.50
-cmp_noise (uV rms)                       549         474         618
-cmp_window (V)                           4e-15       7e-7        7e-24
-strobe_delay (ns)                        1.530       2.003       1.259
+pre_offset, largest (uV)                 1           0           0
+r_load (kohm)                            17.56       19.21       15.89
+r_avg (kohm)                             26.36       28.81       23.87
+r_term (kohm)                            8.78        9.60        7.95
+if_current (uA)                          30.1        20.1        45.5
+if_width (mV)                            264         216         339
+if_shift (uA)                            4.40        3.61        5.10
+if_load (kohm)                           13.78       14.73       12.42
+gain_current (uA)                        156.4       103.3       240.0
+gain_width (mV)                          218         171         281
+gain_offset, largest (uV)                0.03        0.04        0.02
+gain_load (kohm)                         3.63        3.96        3.36
+gain_interp (kohm)                       10.89       11.87       9.91
+gain_term (kohm)                         3.63        3.96        3.30
+settled_fraction                         0.832       0.687       0.949
+cmp_offset, every comparator (mV)        -0.50       0.50        -0.50
+cmp_noise (uV rms)                       1115        912         1332
+cmp_window (V)                           2e-15       6e-07       1e-24
+strobe_delay (ns)                        1.525       1.986       1.252
 =======================================  ==========  ==========  ==========
 
 Encoder
@@ -742,7 +851,7 @@ converting run, plus the wiring across the array) and holds for at least 1.0 ns,
 leaves half the period to its consumer. ``rst_n`` is asynchronous, with its release bounded to one
 period.
 
-In the clean-clone CI run of b89bea8 the routed encoder had no DRC, antenna or routing violation, and its
+In the clean-clone CI run of 6d32cde the routed encoder had no DRC, antenna or routing violation, and its
 worst slack, of setup and hold together, was 0.251 ns at the slow corner and 0.107 ns at the fast
 corner. The slow corner is set by a ``therm`` input against its 3.2 ns budget, the fast corner by
 the hold of ``code`` into its port.

@@ -3,17 +3,18 @@
 Gruvane is a 5-bit, 250 MS/s flash ADC IP on IHP SG13G2 (sg13_lv devices, 1.2 V) for the receive
 channel of a wearable high-frequency ultrasound patch. The full-scale input is 0.8 V peak-to-peak
 differential, so 1 LSB is 25 mV at the pins. A switched-source-follower track-and-hold drives
-sixteen PMOS preamplifiers that compare the held sample with sixteen taps of an rppd ladder. A x2
-resistive interpolation network gives 31 zero crossings, which 31 StrongARM comparators resolve.
-Both ends of the averaging network are terminated by interface amplifiers instead of dummy
-preamplifiers, so the ladder spans only the input range. The encoder is SystemVerilog.
+sixteen PMOS preamplifiers that compare the held sample with sixteen taps of an rppd ladder. Sixteen
+gain amplifiers follow them, and their x2 resistive interpolation network gives 31 zero crossings,
+which 31 StrongARM comparators resolve. Both ends of the first stage's averaging network are
+terminated by interface amplifiers instead of dummy preamplifiers, so the ladder spans only the
+input range. The encoder is SystemVerilog.
 
 ```
              trk, trk_b, hld                       tap1..tap16
                   |                                     |
 vinp, vinn --> gruvane_th --xp,xn--> gruvane_array <-- gruvane_ladder <-- vrt, vrb
-                  ^                 16 preamplifiers
-                  |                 2 interface amplifiers
+                  ^                 16 preamplifiers, 2 interface amplifiers
+                  |                 16 + 2 gain amplifiers
                 nbias               x2 interpolation, equalisers on eq
                   |                      | op1..31, on1..31
 gruvane_bias --pbias, nbias--+           v
@@ -24,8 +25,8 @@ clk --> gruvane_clock -------+-------- strobe, eq                               
 ```
 
 The sample is taken on the rising clock edge. The hold lasts until about 0.4 ns after the falling
-edge, the strobe fires about 1.6 ns after the rising edge at typical, and the array's equalisers are
-closed for the first 0.4 ns of each track phase. The array is drawn (`layout/gruvane_array.py`) and
+edge, the strobe fires about 1.5 ns after the rising edge at typical, and the equalisers of both
+stages are closed at the start of each track phase. The array is drawn (`layout/gruvane_array.py`) and
 every bench that includes it simulates its extracted netlist. The datasheet (`doc/datasheet.rst`)
 describes the IP, its timing, its real-number model and the design of each block.
 
@@ -34,7 +35,7 @@ describes the IP, its timing, its real-number model and the design of each block
 | View | Source | Built by | State |
 |---|---|---|---|
 | SPICE subcircuits of every analog block | `circuits/*.spice` | (hand-written) | simulated at three corners; every block but the array is schematic only |
-| layout of the preamplifier array (GDS) | `layout/gruvane_array.py` | `make layout`, into `build/gds/gruvane_array.gds` | DRC clean, LVS match (`signoff/gruvane_array.toml`) |
+| layout of the two-stage amplifier array (GDS) | `layout/gruvane_array.py` | `make layout`, into `build/gds/gruvane_array.gds` | DRC clean, LVS match (`signoff/gruvane_array.toml`) |
 | extracted netlist of the array (capacitance only) | the GDS | `make signoff`, into `build/signoff/gruvane_array/netlists/` | simulated by every converter testbench that includes the array |
 | encoder RTL | `rtl/gruvane_encoder.sv` | (hand-written) | self-checking testbench and reset test around the model |
 | routed encoder | `flow/` | `make flow`, into `build/flow` | stock OpenROAD flow, no violation, positive slack at slow and fast |
@@ -43,85 +44,100 @@ describes the IP, its timing, its real-number model and the design of each block
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit b89bea8 on 2026-12-20 (HOME
-empty, 8 cores). In that run the drawn array is simulated as extracted (capacitance only) wherever a
-bench includes it, and every other block as schematic; the View column says which, and model rows
-come from the real-number model with parameters measured in the same run. Mismatch rows take the
-worst of ten fixed seeds at each corner. Rows marked open stand in `signoff/pending`.
+Every figure below comes from the clean-clone `.ci/run` of commit 6d32cde on 2026-12-20 and 21
+(HOME empty, 8 cores, the first commit of the two-stage array), read from its run folders. In that
+run the drawn array is simulated as extracted (capacitance only) wherever a bench includes it, and
+every other block as schematic; the View column says which, and model rows come from the
+real-number model with parameters measured in the same run. Mismatch rows take the worst of ten
+fixed seeds at each corner. Rows marked open stand in `signoff/pending`. The tenth seed at fast_hot lost a logged value to an ngspice note
+that landed inside a line of its log; the testbench now writes ngspice's notes to a file of their
+own (commit c88db6b), and that seed was rerun with it on the same circuits (its figures are in the
+table; seeds 1 to 4 of the rerun repeated the run's figures exactly). The run was still in its
+planted-fault stage when the session ended, so its verdict, its CPU total and the array
+configuration's second pass are not recorded here.
 
 | Row | Limit | View | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|---|
-| dnl_peak (10 seeds) | <= 0.7 LSB | extracted array | 0.76 | 0.93 | 0.85 | open |
-| inl_peak (10 seeds) | <= 0.6 LSB | extracted array | 0.59 | 0.73 | 0.72 | open |
-| inl_edge (no mismatch) | <= 0.3 LSB | extracted array | 0.027 | 0.035 | 0.020 | met |
-| sfdr, 23.44 MHz | >= 30 dBc | extracted array | 36.5 | 34.3 | 39.0 | met |
+| dnl_peak (10 seeds) | <= 0.7 LSB | extracted array | 0.41 | 0.40 | 0.48 | met |
+| inl_peak (10 seeds) | <= 0.6 LSB | extracted array | 0.41 | 0.46 | 0.47 | met |
+| inl_edge (no mismatch) | <= 0.3 LSB | extracted array | 0.016 | 0.024 | 0.025 | met |
+| sfdr, 23.44 MHz | >= 30 dBc | extracted array | 38.6 | 38.6 | 37.3 | met |
 | function_typical | <= 1 LSB | extracted array | 1 | | | met |
 | function | <= 1 LSB | extracted array | 1 | 1 | 1 | met |
-| cin, per side | <= 350 fF | extracted array | 241 | 220 | 264 | met |
-| power | <= 12 mW | extracted array | 3.52 | | | met |
+| cin, per side | <= 350 fF | extracted array | 258 | 234 | 281 | met |
+| power | <= 12 mW | extracted array | 6.73 | | | met |
 | bias_loop | <= -3 dB | schematic | -8.0 | -7.7 | -8.2 | met |
 | bias_startup | <= 2 us | schematic | 0.17 | 0.23 | 0.10 | met |
-| sndr_model, 39.8 MHz | >= 28 dB | model | 30.8 | 30.8 | 31.0 | met |
-| model_inl | <= 0.15 LSB | model against extracted array | 0.056 | 0.067 | 0.054 | met |
-| erbw_model (stretch) | >= 100 MHz | model | 1372 | 1325 | 1939 | met |
+| sndr_model, 39.8 MHz | >= 28 dB | model | 30.8 | 30.8 | 31.3 | met |
+| model_inl | <= 0.15 LSB | model against extracted array | 0.056 | 0.034 | 0.088 | met |
+| erbw_model (stretch) | >= 100 MHz | model | 1368 | 1325 | 1867 | met |
 | logic_bench | 0 failures | RTL and model | 0 | | | met |
 | logic_reset | 0 unknown bits | RTL and model | 0 | | | met |
 | flow_violations | 0 | routed encoder | 0 | | | met |
 | slack_slow | >= 0 ns | routed encoder | 0.251 | | | met |
 | slack_fast | >= 0 ns | routed encoder | 0.107 | | | met |
 | function_codes (project) | 0 codes | extracted array | 0 | | | met |
-| th_memory (project) | <= 0.25 LSB | extracted array | 0.068 | 0.148 | 0.008 | met |
-| settled_fraction (project) | >= 0.85 | extracted array | 0.72 | 0.59 | 0.80 | open |
-| decision_margin (project) | >= 0.2 ns | extracted array | 0.73 | 0.24 | 0.96 | met |
+| th_memory (project) | <= 0.25 LSB | extracted array | 0.089 | 0.171 | 0.011 | met |
+| settled_fraction (project) | >= 0.85 | extracted array | 0.83 | 0.67 | 0.95 | open |
+| decision_margin (project) | >= 0.2 ns | extracted array | 0.73 | 0.23 | 0.96 | met |
 | decision_errors (project) | 0 | extracted array | 0 | 0 | 0 | met |
-| held_movement (project) | <= 0.25 LSB | extracted array | 0.74 | 0.11 | 1.55 | open |
-| model_inl_edge (project) | <= 0.3 LSB | model | 0.020 | 0.029 | 0.017 | met |
+| held_movement (project) | <= 0.25 LSB | extracted array | 0.054 | 0.095 | 0.122 | met |
+| model_inl_edge (project) | <= 0.3 LSB | model | 0.057 | 0.056 | 0.068 | met |
 
 The flow rows are judged once, at typical, because the flow times its own slow and fast Liberty
-corners; the logic rows are judged once because Icarus has no process corner. The verdict of that
-run is SIGNOFF OPEN for `signoff/gruvane.toml`, with only the four open rows failing and its three
-planted faults caught (the T/H switch phase by `th_memory`, the termination resistors drawn at
-2 R1 + R0 by `model_inl_edge`, a two-input bubble corrector by `logic_bench`), and SIGNOFF PASS for
-`signoff/gruvane_array.toml`: zero DRC errors, LVS match, mid-scale gain row met and the planted
-layout fault caught by LVS. The four open rows were each tried three times or more without
-meeting them; their attempts are kept in the datasheet's design notes. The drawn array covers
-35,297 um2 (324 um wide) and carries 1,993 fF of extracted wiring capacitance in all, of which 44 fF
-on xp, 47 fF on xn and about 13 fF on each preamplifier output (summed from the extracted netlist).
+corners; the logic rows are judged once because Icarus has no process corner. The second stage met
+`dnl_peak`, `inl_peak` and `held_movement`, which the one-stage array missed at every corner (0.76
+to 0.93 LSB, 0.59 to 0.73 LSB and up to 1.55 held LSB). `settled_fraction` stays open, with its
+attempts in the datasheet's design notes. The planted faults were checked one at a time on patched
+copies with the array extracted, outside that run: the second stage's termination left open gives
+`inl_edge` 0.28 / 0.31 / 0.27 LSB (caught at slow_cold), and the shift stage wired to its reference
+taps gives a model error of 0.65 LSB at typical against the 0.15 of `model_inl` (caught); the
+first-stage terminations drawn at 2 R1 + R0 move the edge only to 0.19 LSB in the model, so that
+fault is no longer caught and stands in the pending list as a listed miss. The T/H switch-phase
+fault and the two-input bubble fault test blocks that did not change. `signoff/gruvane_array.toml`
+gave SIGNOFF PASS in the work tree (DRC 0, LVS match, gain row 4.31 / 5.02 / 3.44 against 1.4,
+layout fault caught by LVS).
 
-The converter's own figures, from the same run:
+The converter's own figures, from the same run (`linearity` without mismatch unless named):
 
 | Figure | typical | slow_cold | fast_hot |
 |---|---|---|---|
-| SFDR of an ideal quantizer on the same samples (dBc) | 37.3 | 39.7 | 37.3 |
-| SNDR, 32-point record (dB) | 30.6 | 30.5 | 31.5 |
-| wrong codes in the 32-sample record | 8 | 5 | 5 |
-| T/H held gain, common mode (V), `th_step` | 0.832, 0.331 | 0.809, 0.302 | 0.824, 0.371 |
-| T/H sampling delay after the clock edge (ps), `convert` | 317 | 506 | 231 |
-| strobe delay after the clock edge (ns), `comparator` | 1.52 | 1.98 | 1.27 |
-| 1 mV decision after the strobe (ns), `comparator` | 0.55 | 0.95 | 0.39 |
-| latest comparator latch after the clock edge (ns), `convert` | 2.20 | 3.11 | 1.81 |
-| outermost transitions, no mismatch (LSB), `linearity` | -15.012, 14.973 | -14.965, 15.015 | -15.015, 14.980 |
-| preamplifier gain at mid-scale, `linearity` | 1.75 | 1.58 | 1.88 |
-| power, converting (mW), `convert` | 3.52 | 2.52 | 4.88 |
-| model INL peak, model / transistors (LSB), `model` | 0.043 / 0.055 | 0.047 / 0.062 | 0.035 / 0.054 |
+| gain of both stages at mid-scale, DC / at the strobe | 3.62 / 3.01 | 2.98 / 2.05 | 4.22 / 4.01 |
+| first-stage gain, second-stage gain | 1.76, 2.06 | 1.59, 1.88 | 1.88, 2.25 |
+| first-stage output common mode (V) | 0.253 | 0.187 | 0.341 |
+| settled fraction at the strobe, `linearity` | 0.832 | 0.687 | 0.949 |
+| T/H held gain, common mode (V) | 0.840, 0.338 | 0.827, 0.308 | 0.832, 0.370 |
+| outermost transitions, no mismatch (LSB) | -15.016, 14.999 | -14.976, 15.001 | -15.025, 15.012 |
+| peak INL without mismatch (LSB) | 0.045 | 0.080 | 0.043 |
+| comparator offset, sigma over ten seeds (mV), offset search | 4.8 | 3.5 | 6.7 |
+| transition error, sigma over ten seeds (LSB) | 0.14 | 0.14 | 0.16 |
+| model INL peak, model / transistors (LSB), `model` | 0.072 / 0.045 | 0.072 / 0.080 | 0.080 / 0.043 |
+| SFDR of an ideal quantizer on the same samples (dBc), `convert` | 37.3 | 39.7 | 37.3 |
+| SNDR, 32-point record (dB), wrong codes in the record | 33.7, 1 | 33.7, 2 | 32.2, 4 |
+| T/H sampling delay after the clock edge (ps), `convert` | 314 | 504 | 224 |
+| latest comparator latch after the clock edge (ns), `convert` | 2.18 | 3.11 | 1.73 |
+| strobe delay, 1 mV decision after it (ns), `comparator` | 1.52, 0.56 | 1.98, 0.97 | 1.27, 0.40 |
+| power, converting (mW), `convert` | 6.73 | 4.50 | 10.11 |
 
-Run times in that run, up to eight benches at a time on 8 cores: `convert` 1,193 to 1,380 s a
-corner and `codes` 1,135 s, `model` 457 to 489 s a corner (two processes each), `linearity` 284 to
-373 s a run (33 runs), `flow` 181 s, `comparator` 131 to 225 s, `th_step` 144 to 177 s,
-`hold_phase` 108 to 132 s, `cin` 87 to 93 s, `startup` 3 to 5 s, `logic` 3 s and `bias_loop` under
-1 s. The specification's rows took 2,754 s, the three planted faults 577 s and the array's
-configuration about 80 s; the whole `.ci/run` took 56 minutes 32 seconds, against the 30 minutes
-that the project aims at. signoff runs the 33 linearity samples before the converting runs, which
-then take the last 20 minutes or so. With the model and flow runs added, `convert` and `model` ran
-past a third of the time limits set then (60 and 18 minutes), so the limits of `convert`, `codes`
-and `model` are now 75, 75 and 25 minutes. A second clean-clone `.ci/run`, of commit 9c61274 with
-those limits, gave every figure exactly as above in 52 minutes: `convert` 1,009 to 1,176 s, `codes`
-953 s and `model` 412 to 449 s, each within a third of its limit, as was every other bench
-(`linearity` 257 to 386 s, `flow` 168 s, `comparator` 101 to 161 s, `th_step` 119 to 145 s,
-`hold_phase` 96 to 115 s, `cin` 79 to 94 s). A third clean-clone `.ci/run`, of commit b38eb85 (the
-review's mends of the measurement code, tests and plots), again gave every figure exactly as above,
-in 54 minutes 36 seconds, but `model` took 470 to 523 s and `flow` 202 s, just past a third of their
-25 and 10 minutes, so those limits are now 30 and 15 minutes; no whole run has been made with them.
+The drawn array covers 55,998 um2 (331.4 by 169.0 um), against 35,297 um2 for the one-stage array,
+and carries 4,645 fF of extracted wiring capacitance in all (summed from the extracted netlist of
+`signoff/gruvane_array.toml`): 9.8 fF on a first-stage output (fp8; 13 fF on a preamplifier output of
+the one-stage array), 19 fF on an interface output, 8.3 fF on an odd comparator input (op15), 6.2 fF
+on an even one (op16), and 45 and 47 fF on xp and xn. With the devices, AC at slow_cold gives 45 fF
+on a first-stage output and 39 fF on an even comparator input with the array extracted, against 35
+and 29 fF on the schematic.
+
+Run times in that run, read from its run folders: `linearity` 465 to 756 s a run (33 runs),
+`convert` 2,451 to 3,009 s a corner and `codes` 2,565 s, `model` 972 to 1,111 s a corner (two
+processes each), `th_step` 626 to 1,339 s, `hold_phase` 180 to 394 s, `comparator` 224 to 279 s, `cin`
+253 to 257 s, `flow` 167 s, `startup` 3 to 5 s, `logic` 3 s and `bias_loop` under 1 s. The run
+shared the machine with up to eight further simulations of the design work for most of its
+length, so these times are upper bounds, about twice the figures of an unshared machine for the
+linearity runs. Even so, the budget of the design review (finding 25) is not met: a linearity run
+holds a held transient and an offset search of about 2 minutes each on the extracted two-stage
+array, against 2.5 minutes for the whole run, and the offset search cannot run at a looser
+tolerance without moving offsets (one comparator by 1.6 mV at reltol 1e-3). The budget stands in
+`signoff/pending` as `ci_budget`. The spec benches ended about 95 minutes after the run started.
 
 ## Commands
 
