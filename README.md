@@ -52,9 +52,10 @@ real-number model with parameters measured in the same run. Mismatch rows take t
 fixed seeds at each corner. Rows marked open stand in `signoff/pending`. The tenth seed at fast_hot lost a logged value to an ngspice note
 that landed inside a line of its log; the testbench now writes ngspice's notes to a file of their
 own (commit c88db6b), and that seed was rerun with it on the same circuits (its figures are in the
-table; seeds 1 to 4 of the rerun repeated the run's figures exactly). The run was still in its
-planted-fault stage when the session ended, so its verdict, its CPU total and the array
-configuration's second pass are not recorded here.
+table; seeds 1 to 4 of the rerun repeated the run's figures exactly). Its spec check ended OPEN with
+27 of 30 items passed, the three failures being that seed's two rows and `settled_fraction`. The
+run was still in its planted-fault stage when the session ended, so its verdict, its CPU total and
+the array configuration's second pass are not recorded here.
 
 | Row | Limit | View | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|---|
