@@ -1,5 +1,8 @@
 gruvane comparator: 1 mV decisions of the 31 comparators on the strobe tree
 
+* klu, the solver of the other benches, with the same tolerances
+.option klu
+
 * the extracted array leaves a floating body node at every resistor unit, which the netlist ties
 * down through 1e15 ohm only; 1e12 ohm from every node keeps the matrix well conditioned
 .option rshunt=1e12

@@ -168,7 +168,7 @@ def main():
     times = table["time"]
     edges = rising_edges(times, table["v(clk)"], vdd / 2)
     period = float(np.median(np.diff(edges)))
-    if edges.size < settle + record + stair + LATENCY + 1:
+    if edges.size < settle + record + stair + LATENCY:
         raise MeasureError(f"{edges.size} clock edges, too few for the record")
 
     # encoder on the thermometer words taken at each clk_enc edge

@@ -1,12 +1,15 @@
 * convert, second pass: the converting run, ladder set from the first pass
 
-* trtol 3, not the default 7: at 7 a sample 1 mV above the top threshold converted to 30 at typical;
-* 3 gives the codes of trtol 1, which ngspice forced while the encoder ran under d_cosim
-.option trtol=3
+* trtol 7 with trapezoidal integration (convert_ports.sp): gear needed 3, since at 7 a sample 1 mV above
+* the top threshold converted to 30 at typical. On the one-stage array trapezoidal at 7 gave every
+* comparator word that gear gave at 3, at the three corners and in the staircase; on the two-stage array
+* at typical it gave the same staircase and the same record but for one sample, whose ideal code is 4,
+* which converted to 4 against gear's 3
+.option trtol=7
 
 .param fin={3/32/period} asig={0.5*fullscale*10**(-0.5/20)} phase=0.3
 .param tstair={tedge0 + (nsettle + nrecord)*period}
-.csparam tstop={tedge0 + (nsettle + nrecord + nstair + 2.75)*period}
+.csparam tstop={tedge0 + (nsettle + nrecord + nstair + 1.75)*period}
 .csparam tfirst={tedge0 + nsettle*period} tlast={tedge0 + (nsettle + nrecord + nstair)*period}
 
 * sine record or a staircase through the code centres with steps at mid-track (nsettle, nrecord and
@@ -21,8 +24,11 @@ bvd vd 0 v = {time < tstair - period/2 ? asig*sin(2*pi*fin*(time - tedge0 - thde
 save v(vd) v(clk) v(vdd) v(vrt) v(vrb) v(xadc.strobe) v(xadc.nbias) v(xadc.xbias.xcore.source) i(vdd) i(vrt)
 + v(clk_enc) therm0 therm1 therm2 therm3 therm4 therm5 therm6 therm7 therm8 therm9 therm10 therm11 therm12 therm13 therm14 therm15 therm16 therm17 therm18 therm19 therm20 therm21 therm22 therm23 therm24 therm25 therm26 therm27 therm28 therm29 therm30
 
-* settling cycles, the sine record or the staircase, 2 cycles of latency
-tran 25p $&tstop
+* settling cycles, the sine record or the staircase, then the latency until the last code is read
+* 2.5 periods after its edge; steps may grow to 50 ps, since half of the trapezoidal steps sat at the
+* default limit of 25 ps in the quiet part of each cycle
+tran 25p $&tstop 0 50p
+rusage traniter tranpoints accept rejected trantime
 
 let vref_first_v = v(xadc.xbias.xcore.source)[0]
 echo "vref_first_v = $&vref_first_v"

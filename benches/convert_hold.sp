@@ -21,6 +21,7 @@ let vref_op_v = v(xadc.xbias.xcore.source)
 echo "vref_op_v = $&vref_op_v"
 
 tran 25p 34n
+rusage traniter tranpoints accept rejected trantime
 set wr_singlescale
 set wr_vecnames
 wrdata hold.txt v(vd) v(clk) v(xadc.xp) v(xadc.xn) v(xadc.strobe)

@@ -200,7 +200,9 @@ let cm_out_v = (v(op16) + v(on16))/2
 echo "cm_out_v = $&cm_out_v"
 
 save v(vdd) v(vrt) v(vrb) v(cmf) v(xp) v(xn) v(strobe) v(xbias.xcore.source) v(xarray.fp1) v(xarray.fn1) v(xarray.fp2) v(xarray.fn2) v(xarray.fp3) v(xarray.fn3) v(xarray.fp4) v(xarray.fn4) v(xarray.fp5) v(xarray.fn5) v(xarray.fp6) v(xarray.fn6) v(xarray.fp7) v(xarray.fn7) v(xarray.fp8) v(xarray.fn8) v(xarray.fp9) v(xarray.fn9) v(xarray.fp10) v(xarray.fn10) v(xarray.fp11) v(xarray.fn11) v(xarray.fp12) v(xarray.fn12) v(xarray.fp13) v(xarray.fn13) v(xarray.fp14) v(xarray.fn14) v(xarray.fp15) v(xarray.fn15) v(xarray.fp16) v(xarray.fn16) v(op1) v(on1) v(op2) v(on2) v(op3) v(on3) v(op4) v(on4) v(op5) v(on5) v(op6) v(on6) v(op7) v(on7) v(op8) v(on8) v(op9) v(on9) v(op10) v(on10) v(op11) v(on11) v(op12) v(on12) v(op13) v(on13) v(op14) v(on14) v(op15) v(on15) v(op16) v(on16) v(op17) v(on17) v(op18) v(on18) v(op19) v(on19) v(op20) v(on20) v(op21) v(on21) v(op22) v(on22) v(op23) v(on23) v(op24) v(on24) v(op25) v(on25) v(op26) v(on26) v(op27) v(on27) v(op28) v(on28) v(op29) v(on29) v(op30) v(on30) v(op31) v(on31)
-tran 250p 13.6n
+* to 0.4 ns past the third strobe at slow_cold, the latest corner: the held levels and the outputs are
+* read at the strobes, and the decisions that follow the third belong to the hold-phase bench
+tran 250p 12.4n
 let vref_first_v = v(xbias.xcore.source)[0]
 echo "vref_first_v = $&vref_first_v"
 let d15 = v(op15) - v(on15)
@@ -236,7 +238,9 @@ alter rthp = 1e12
 alter rthn = 1e12
 alter rfp = 1m
 alter rfn = 1m
-dc vsweep -0.1 0.1 1m
+* 2 mV steps around the probe's held level (about 55 mV): 1 mV steps gave the same settled fraction
+* within 2e-5
+dc vsweep 0 0.1 2m
 let d15 = v(op15) - v(on15)
 let d16 = v(op16) - v(on16)
 let d17 = v(op17) - v(on17)
@@ -245,7 +249,9 @@ wrdata probe.dat d15 d16 d17
 * ladder from the held span, array forced around the held common mode
 alter vrt dc = $vtop
 alter vrb dc = $vbot
-dc vsweep -0.38 0.38 2m
+* 4 mV steps: the crossings are found by linear interpolation, and the 2 mV sweeps of the three corners
+* read at every other point gave the same transitions within 1e-4 LSB and gains within 0.05%
+dc vsweep -0.38 0.38 4m
 let d1 = v(op1) - v(on1)
 let d2 = v(op2) - v(on2)
 let d3 = v(op3) - v(on3)

@@ -5,6 +5,9 @@
 * mode cmout, from earlier passes, and the step apart)
 .option rshunt=1e12
 
+* klu, the solver of the other benches, with the same tolerances
+.option klu
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 xbias pbias nbias vdd vss gruvane_bias

@@ -2,6 +2,9 @@
 * large on comparators 1 to 15 and small on 16 to 31, at the array's output common mode cmout, through
 * 6.7 kohm and 40 fF a side, the array's highest output resistance (an interpolated output)
 
+* klu, the solver of the other benches, with the same tolerances
+.option klu
+
 * 1e12 ohm from every node gives the latches a dc path, as in the offset search
 .option rshunt=1e12
 

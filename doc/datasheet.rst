@@ -636,9 +636,12 @@ Run time of the converting transient
    every deck that holds the array brought ``convert`` to 23 to 28 minutes a corner. The encoder
    under ``d_cosim`` cost most of the rest, because ngspice reduces ``trtol`` to 1 for XSPICE
    devices (3723 time points against 2149 in a 42 ns run). The converting run now has no XSPICE
-   device and replays the thermometer words after it, which gives the same codes as ``d_cosim``; it
-   sets ``trtol=3``, because at the default of 7 one record sample 1 mV above the top threshold
-   converted to 30 instead of 31.
+   device and replays the thermometer words after it, which gives the same codes as ``d_cosim``. With
+   gear integration it needed ``trtol=3``, because at the default of 7 one record sample 1 mV above the
+   top threshold converted to 30 instead of 31. Both passes now integrate with the trapezoidal rule at
+   the default ``trtol`` of 7, with steps of up to 50 ps: at typical on the two-stage array the
+   staircase gave the same codes as gear at ``trtol=3``, and the record the same codes but one, a
+   sample whose ideal code is 4, converted to 4 where gear gave 3.
 
 Sampling delay before the edge
    The measurement code first took the sampling delay as lying between zero and one period. With a
@@ -675,6 +678,19 @@ Run time with the model and the flow
    limits of 60 and 18 minutes. In a later run ``model`` took 523 s and ``flow`` 202 s. The limits of
    ``convert``, ``codes``, ``model`` and ``flow`` are now 75, 75, 30 and 15 minutes, and the whole run
    takes 52 to 57 minutes against the 30 aimed at.
+
+Planted-fault builds at once
+   The planted faults that redraw the array build their layouts at the same time, and in CI two of
+   the three builds stopped with a missing ``/tmp/via_stack_code_pre.py``: the kit's cell library
+   writes each preprocessed cell module to one fixed name in the temporary folder and removes it
+   after loading, so one build removed the other's file. The layout generator now gives the library a
+   temporary folder of its own for each build.
+
+Solver of the remaining transient decks
+   ``th_step``, ``comparator`` and the model's amplifier and decision decks ran on ngspice's default
+   sparse solver; in a trial ``th_step`` run at typical, factoring and solving took 44% of the run.
+   They use KLU, as the other testbenches do, with the same tolerances. The model's block deck keeps
+   the sparse solver, because ngspice's noise analysis does not run under KLU.
 
 Comparisons in ngspice control blocks
    Inside ``.control`` a ``>`` is read as an output redirection, so the testbenches use ``gt``,

@@ -1,12 +1,21 @@
 import math
 import os
 import sys
+import tempfile
 
 kit = os.environ["KLAYOUT_PATH"]
 sys.path += [os.path.join(kit, "python"), os.path.join(kit, "python/pycell4klayout-api/source/python")]
 
+# the kit's cell library writes each preprocessed cell module to one fixed name in the temporary
+# folder and removes it after loading, so two builds at once (the planted faults) took each
+# other's file; each build loads them from a folder of its own
+tempfile.tempdir = tempfile.mkdtemp(prefix="gruvane_pycells_")
+
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
+
+os.rmdir(tempfile.tempdir)
+tempfile.tempdir = None
 
 # device sizes, um, as in the schematic; sizes off the 5 nm grid are drawn on the nearest point of it
 # the pairs are drawn as two halves in ABBA, the sinks on their side to fit the equaliser row, and a
