@@ -83,9 +83,7 @@ Minimum and maximum are the extremes over the three corners, and typical is the 
 Mismatch figures are the worst of ten fixed seeds at each corner. The source says whether a figure
 comes from the transistors with the drawn array extracted (capacitance only) and every other block
 as schematic, from the schematic alone, or from the real-number model. Every figure comes from the
-clean-clone CI run of commit 6d32cde, the run of the README's results, except the tenth seed at
-fast_hot, whose first run lost a logged value to an ngspice note and was rerun with the fixed
-testbench (commit c88db6b, the same circuits; its nine other seeds gave the same figures again).
+clean-clone CI run of commit 3c5bd7e, the run of the README's results.
 
 =====================================================  =======  =======  =======  =====  =====================
 Characteristic                                         min      typ      max      unit   source
@@ -97,14 +95,14 @@ peak DNL, worst of ten seeds                           0.40     0.41     0.48   
 peak INL, worst of ten seeds                           0.41     0.41     0.47     LSB    extracted array
 peak INL, no mismatch                                  0.043    0.045    0.080    LSB    extracted array
 INL of the outermost transitions, no mismatch          0.016    0.016    0.025    LSB    extracted array
-SFDR, 23.44 MHz, 32-point record                       37.3     38.6     38.6     dBc    extracted array
-SNDR, 23.44 MHz, 32-point record                       32.2     33.7     33.7     dB     extracted array
-worst code error against the ideal code                1        1        1        LSB    extracted array
-SNDR, 39.8 MHz, 1024-point record, -0.5 dBFS           30.84    30.84    31.26    dB     model
-effective resolution bandwidth                         1325     1368     1867     MHz    model
-model against transistors, INL without mismatch        0.034    0.056    0.088    LSB    model
+SFDR, 23.44 MHz, 32-point record                       37.3     37.3     38.6     dBc    extracted array
+SNDR, 23.44 MHz, 32-point record                       32.2     34.5     34.5     dB     extracted array
+worst code error against the ideal code                0        0        1        LSB    extracted array
+SNDR, 39.8 MHz, 1024-point record, -0.5 dBFS           30.80    30.83    31.25    dB     model
+effective resolution bandwidth                         1337     1387     1869     MHz    model
+model against transistors, INL without mismatch        0.036    0.056    0.087    LSB    model
 differential input capacitance per side                234      258      281      fF     extracted array
-analog power, ladder included, converting              4.50     6.73     10.11    mW     extracted array
+analog power, ladder included, converting              4.50     6.74     10.14    mW     extracted array
 T/H held gain                                          0.827    0.840    0.840    V/V    extracted array
 T/H held common mode                                   0.308    0.338    0.370    V      extracted array
 first-stage gain at mid-scale                          1.59     1.76     1.88            extracted array
@@ -113,7 +111,7 @@ first-stage output common mode                         0.187    0.253    0.341  
 gain of both stages at the strobe                      2.05     3.01     4.01            extracted array
 array settled fraction at the strobe                   0.67     0.83     0.95            extracted array
 held-sample movement to the latest decision            0.054    0.054    0.122    LSB    extracted array
-T/H memory of a full-scale step                        0.011    0.089    0.171    LSB    extracted array
+T/H memory of a full-scale step                        0.010    0.089    0.171    LSB    extracted array
 bias loop gain at DC                                   -8.19    -8.03    -7.72    dB     schematic
 bias start-up time                                     0.10     0.17     0.23     us     schematic
 =====================================================  =======  =======  =======  =====  =====================
@@ -136,10 +134,10 @@ edge and presents ``code`` one cycle later, a latency of two cycles.
 =========================================================  =======  =======  =======  ====  =================================
 Event, after the rising edge of ``clk``                    min      typ      max      unit  source
 =========================================================  =======  =======  =======  ====  =================================
-sampling instant (T/H sampling delay)                      224      314      504      ps    ``convert``, extracted array
+sampling instant (T/H sampling delay)                      224      312      501      ps    ``convert``, extracted array
 strobe                                                     1.27     1.52     1.98     ns    ``comparator``, schematic clock
 1 mV decision after the strobe, behind 6.7 kohm            0.40     0.56     0.97     ns    ``comparator``, schematic
-latest comparator latch in the converting run              1.73     2.18     3.11     ns    ``convert``, extracted array
+latest comparator latch in the converting run              1.75     2.25     3.07     ns    ``convert``, extracted array
 margin of the latest 1 mV decision before a disturbance    0.23     0.73     0.96     ns    ``comparator``, row
                                                                                             ``decision_margin``
 ``therm`` registered by the encoder                                 4.0               ns    next rising edge
@@ -171,8 +169,8 @@ The drawn two-stage array (tap lines at the bottom, second-stage tails at the to
 .. image:: gruvane_array.png
 
 The plots are drawn by ``doc/plots.py`` from the run folders of the clean-clone CI run of commit
-6d32cde (transistor transitions from ``linearity``, with the array extracted, the tenth fast_hot seed
-from its rerun, and the model's records from ``model``), and the array's picture by
+3c5bd7e (transistor transitions from ``linearity``, with the array extracted, and the model's records
+from ``model``), and the array's picture by
 ``layout/plot_array.py`` (``make plots``).
 
 Design
@@ -796,23 +794,23 @@ The parameters that the ``model`` testbench measured in that run:
 =======================================  ==========  ==========  ==========
 Parameter                                typical     slow_cold   fast_hot
 =======================================  ==========  ==========  ==========
-th_gain                                  0.8285      0.8151      0.8525
-th_cubic (1/V^2)                         0.063       0.066       -0.193
-th_offset (mV)                           0.14        0.66        0.25
-th_delay (ps)                            430         655         309
-th_bandwidth (MHz)                       1403        1090        1736
+th_gain                                  0.8293      0.8145      0.8544
+th_cubic (1/V^2)                         0.062       0.072       -0.197
+th_offset (mV)                           0.14        0.65        0.25
+th_delay (ps)                            428         652         309
+th_bandwidth (MHz)                       1402        1090        1736
 th_noise (uV rms)                        208         199         209
 ladder_end                               0.500       0.500       0.500
 pre_current (uA)                         31.5        20.7        48.9
 pre_width (mV)                           289         228         383
-pre_offset, largest (uV)                 1           0           0
+pre_offset, largest (uV)                 1           1           0
 r_load (kohm)                            17.56       19.21       15.89
 r_avg (kohm)                             26.36       28.81       23.87
 r_term (kohm)                            8.78        9.60        7.95
-if_current (uA)                          30.1        20.1        45.5
+if_current (uA)                          30.1        20.2        45.5
 if_width (mV)                            264         216         339
-if_shift (uA)                            4.40        3.61        5.10
-if_load (kohm)                           13.78       14.73       12.42
+if_shift (uA)                            4.40        3.61        5.11
+if_load (kohm)                           13.78       14.73       12.43
 gain_current (uA)                        156.4       103.3       240.0
 gain_width (mV)                          218         171         281
 gain_offset, largest (uV)                0.03        0.04        0.02
@@ -823,7 +821,7 @@ settled_fraction                         0.832       0.687       0.949
 cmp_offset, every comparator (mV)        -0.50       0.50        -0.50
 cmp_noise (uV rms)                       1115        912         1332
 cmp_window (V)                           2e-15       6e-07       1e-24
-strobe_delay (ns)                        1.525       1.986       1.252
+strobe_delay (ns)                        1.526       1.985       1.254
 =======================================  ==========  ==========  ==========
 
 Encoder
@@ -862,13 +860,13 @@ Liberty corners, a 150 um square die, a clock tree with clusters of eight, and f
 decap. After routing, the layout is checked for DRC markers, antenna violations and unrouted nets,
 and timed in OpenROAD at each corner alone with a 5% derate on cells and nets (0.95 early, 1.05
 late) and the wire capacitance scaled by 1.12 at slow and 0.88 at fast. ``therm`` arrives 3.2 ns
-after the clock at the latest (the latest comparator latched at 3.11 ns at slow_cold in the
+after the clock at the latest (the latest comparator latched at 3.07 ns at slow_cold in the
 converting run, plus the wiring across the array) and holds for at least 1.0 ns, and ``code``
 leaves half the period to its consumer. ``rst_n`` is asynchronous, with its release bounded to one
 period.
 
-In the clean-clone CI run of 6d32cde the routed encoder had no DRC, antenna or routing violation, and its
-worst slack, of setup and hold together, was 0.251 ns at the slow corner and 0.107 ns at the fast
+In the clean-clone CI run of 3c5bd7e the routed encoder had no DRC, antenna or routing violation, and its
+worst slack, of setup and hold together, was 0.251 ns at the slow corner and 0.106 ns at the fast
 corner. The slow corner is set by a ``therm`` input against its 3.2 ns budget, the fast corner by
 the hold of ``code`` into its port.
 

@@ -266,5 +266,7 @@ resistor network at the measured typical parameters.
      - medium
      - per-run budgets (``linearity`` 2.5 minutes, ``convert`` and ``codes`` 15, ``model`` 7 a
        corner, 220 CPU-minutes and 45 minutes on 8 cores in all), each measured in the clean-clone
-       run
-     - the README's run times and CPU total of the clean-clone ``.ci/run``
+       run; a shorter held pass and fewer DC points in ``linearity``, trapezoidal converting runs and
+       KLU in the remaining large transient decks brought the run to 89 minutes and 571 CPU-minutes, so the budget
+       is not met and stands in the pending list (``ci_budget``)
+     - the README's run times, attempts and CPU total of the clean-clone ``.ci/run`` of 3c5bd7e

@@ -44,60 +44,56 @@ describes the IP, its timing, its real-number model and the design of each block
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 6d32cde on 2026-12-20 and 21
-(HOME empty, 8 cores, the first commit of the two-stage array), read from its run folders. In that
-run the drawn array is simulated as extracted (capacitance only) wherever a bench includes it, and
-every other block as schematic; the View column says which, and model rows come from the
-real-number model with parameters measured in the same run. Mismatch rows take the worst of ten
-fixed seeds at each corner. Rows marked open stand in `signoff/pending`. The tenth seed at fast_hot lost a logged value to an ngspice note
-that landed inside a line of its log; the testbench now writes ngspice's notes to a file of their
-own (commit c88db6b), and that seed was rerun with it on the same circuits (its figures are in the
-table; seeds 1 to 4 of the rerun repeated the run's figures exactly). Its spec check ended OPEN with
-27 of 30 items passed, the three failures being that seed's two rows and `settled_fraction`. The
-run was still in its planted-fault stage when the session ended, so its verdict, its CPU total and
-the array configuration's second pass are not recorded here.
+Every figure below comes from the clean-clone `.ci/run` of commit 3c5bd7e on 2026-12-21 (HOME
+empty, 8 cores, nothing else running), read from its run folders. In that run the drawn array is
+simulated as extracted (capacitance only) wherever a bench includes it, and every other block as
+schematic; the View column says which, and model rows come from the real-number model with
+parameters measured in the same run. Mismatch rows take the worst of ten fixed seeds at each
+corner. Rows marked open stand in `signoff/pending`. The run ended in SIGNOFF OPEN for `signoff/gruvane.toml`, every failure standing in the pending
+list (`settled_fraction` and the termination-length fault), and SIGNOFF PASS for
+`signoff/gruvane_array.toml`; `.ci/run` exited 0.
 
 | Row | Limit | View | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|---|
 | dnl_peak (10 seeds) | <= 0.7 LSB | extracted array | 0.41 | 0.40 | 0.48 | met |
 | inl_peak (10 seeds) | <= 0.6 LSB | extracted array | 0.41 | 0.46 | 0.47 | met |
 | inl_edge (no mismatch) | <= 0.3 LSB | extracted array | 0.016 | 0.024 | 0.025 | met |
-| sfdr, 23.44 MHz | >= 30 dBc | extracted array | 38.6 | 38.6 | 37.3 | met |
-| function_typical | <= 1 LSB | extracted array | 1 | | | met |
-| function | <= 1 LSB | extracted array | 1 | 1 | 1 | met |
+| sfdr, 23.44 MHz | >= 30 dBc | extracted array | 37.3 | 38.6 | 37.3 | met |
+| function_typical | <= 1 LSB | extracted array | 0 | | | met |
+| function | <= 1 LSB | extracted array | 0 | 1 | 1 | met |
 | cin, per side | <= 350 fF | extracted array | 258 | 234 | 281 | met |
-| power | <= 12 mW | extracted array | 6.73 | | | met |
+| power | <= 12 mW | extracted array | 6.74 | | | met |
 | bias_loop | <= -3 dB | schematic | -8.0 | -7.7 | -8.2 | met |
 | bias_startup | <= 2 us | schematic | 0.17 | 0.23 | 0.10 | met |
-| sndr_model, 39.8 MHz | >= 28 dB | model | 30.8 | 30.8 | 31.3 | met |
-| model_inl | <= 0.15 LSB | model against extracted array | 0.056 | 0.034 | 0.088 | met |
-| erbw_model (stretch) | >= 100 MHz | model | 1368 | 1325 | 1867 | met |
+| sndr_model, 39.8 MHz | >= 28 dB | model | 30.83 | 30.80 | 31.25 | met |
+| model_inl | <= 0.15 LSB | model against extracted array | 0.056 | 0.036 | 0.087 | met |
+| erbw_model (stretch) | >= 100 MHz | model | 1387 | 1337 | 1869 | met |
 | logic_bench | 0 failures | RTL and model | 0 | | | met |
 | logic_reset | 0 unknown bits | RTL and model | 0 | | | met |
 | flow_violations | 0 | routed encoder | 0 | | | met |
 | slack_slow | >= 0 ns | routed encoder | 0.251 | | | met |
-| slack_fast | >= 0 ns | routed encoder | 0.107 | | | met |
+| slack_fast | >= 0 ns | routed encoder | 0.106 | | | met |
 | function_codes (project) | 0 codes | extracted array | 0 | | | met |
-| th_memory (project) | <= 0.25 LSB | extracted array | 0.089 | 0.171 | 0.011 | met |
+| th_memory (project) | <= 0.25 LSB | extracted array | 0.089 | 0.171 | 0.010 | met |
 | settled_fraction (project) | >= 0.85 | extracted array | 0.83 | 0.67 | 0.95 | open |
 | decision_margin (project) | >= 0.2 ns | extracted array | 0.73 | 0.23 | 0.96 | met |
 | decision_errors (project) | 0 | extracted array | 0 | 0 | 0 | met |
 | held_movement (project) | <= 0.25 LSB | extracted array | 0.054 | 0.095 | 0.122 | met |
-| model_inl_edge (project) | <= 0.3 LSB | model | 0.057 | 0.056 | 0.068 | met |
+| model_inl_edge (project) | <= 0.3 LSB | model | 0.057 | 0.057 | 0.066 | met |
 
 The flow rows are judged once, at typical, because the flow times its own slow and fast Liberty
 corners; the logic rows are judged once because Icarus has no process corner. The second stage met
 `dnl_peak`, `inl_peak` and `held_movement`, which the one-stage array missed at every corner (0.76
 to 0.93 LSB, 0.59 to 0.73 LSB and up to 1.55 held LSB). `settled_fraction` stays open, with its
-attempts in the datasheet's design notes. The planted faults were checked one at a time on patched
-copies with the array extracted, outside that run: the second stage's termination left open gives
-`inl_edge` 0.28 / 0.31 / 0.27 LSB (caught at slow_cold), and the shift stage wired to its reference
-taps gives a model error of 0.65 LSB at typical against the 0.15 of `model_inl` (caught); the
-first-stage terminations drawn at 2 R1 + R0 move the edge only to 0.19 LSB in the model, so that
-fault is no longer caught and stands in the pending list as a listed miss. The T/H switch-phase
-fault and the two-input bubble fault test blocks that did not change. `signoff/gruvane_array.toml`
-gave SIGNOFF PASS in the work tree (DRC 0, LVS match, gain row 4.31 / 5.02 / 3.44 against 1.4,
-layout fault caught by LVS).
+attempts in the datasheet's design notes. The planted faults, each run by signoff on a patched copy
+with the array redrawn and extracted: the T/H switch-phase fault gives `th_memory` 3.25 / 3.70 / 3.09
+LSB and the two-input bubble 9 failures of `logic_bench` (both caught); the second stage's
+termination left open gives `inl_edge` 0.279 / 0.306 / 0.265 LSB, caught at slow_cold only; the
+shift stage wired to its reference taps gives a model error (`model_inl`) of 0.65 / 0.66 / 0.63 LSB
+(caught); the first-stage terminations drawn at 2 R1 + R0 give `model_inl_edge` 0.19 / 0.20 / 0.20
+LSB against 0.3, so that fault is not caught and stands in the pending list as a listed miss.
+`signoff/gruvane_array.toml` passed in the same run (DRC 0, LVS match, gain row 4.31 / 5.02 / 3.44
+against 1.4, layout fault caught by LVS).
 
 The converter's own figures, from the same run (`linearity` without mismatch unless named):
 
@@ -112,13 +108,13 @@ The converter's own figures, from the same run (`linearity` without mismatch unl
 | peak INL without mismatch (LSB) | 0.045 | 0.080 | 0.043 |
 | comparator offset, sigma over ten seeds (mV), offset search | 4.8 | 3.5 | 6.7 |
 | transition error, sigma over ten seeds (LSB) | 0.14 | 0.14 | 0.16 |
-| model INL peak, model / transistors (LSB), `model` | 0.072 / 0.045 | 0.072 / 0.080 | 0.080 / 0.043 |
+| model INL peak, model / transistors (LSB), `model` | 0.071 / 0.045 | 0.074 / 0.080 | 0.087 / 0.043 |
 | SFDR of an ideal quantizer on the same samples (dBc), `convert` | 37.3 | 39.7 | 37.3 |
-| SNDR, 32-point record (dB), wrong codes in the record | 33.7, 1 | 33.7, 2 | 32.2, 4 |
-| T/H sampling delay after the clock edge (ps), `convert` | 314 | 504 | 224 |
-| latest comparator latch after the clock edge (ns), `convert` | 2.18 | 3.11 | 1.73 |
+| SNDR, 32-point record (dB), wrong codes in the record | 34.5, 0 | 33.7, 2 | 32.2, 4 |
+| T/H sampling delay after the clock edge (ps), `convert` | 312 | 501 | 224 |
+| latest comparator latch after the clock edge (ns), `convert` | 2.25 | 3.07 | 1.75 |
 | strobe delay, 1 mV decision after it (ns), `comparator` | 1.52, 0.56 | 1.98, 0.97 | 1.27, 0.40 |
-| power, converting (mW), `convert` | 6.73 | 4.50 | 10.11 |
+| power, converting (mW), `convert` | 6.74 | 4.50 | 10.14 |
 
 The drawn array covers 55,998 um2 (331.4 by 169.0 um), against 35,297 um2 for the one-stage array,
 and carries 4,645 fF of extracted wiring capacitance in all (summed from the extracted netlist of
@@ -128,17 +124,32 @@ on an even one (op16), and 45 and 47 fF on xp and xn. With the devices, AC at sl
 on a first-stage output and 39 fF on an even comparator input with the array extracted, against 35
 and 29 fF on the schematic.
 
-Run times in that run, read from its run folders: `linearity` 465 to 756 s a run (33 runs),
-`convert` 2,451 to 3,009 s a corner and `codes` 2,565 s, `model` 972 to 1,111 s a corner (two
-processes each), `th_step` 626 to 1,339 s, `hold_phase` 180 to 394 s, `comparator` 224 to 279 s, `cin`
-253 to 257 s, `flow` 167 s, `startup` 3 to 5 s, `logic` 3 s and `bias_loop` under 1 s. The run
-shared the machine with up to eight further simulations of the design work for most of its
-length, so these times are upper bounds, about twice the figures of an unshared machine for the
-linearity runs. Even so, the budget of the design review (finding 25) is not met: a linearity run
-holds a held transient and an offset search of about 2 minutes each on the extracted two-stage
-array, against 2.5 minutes for the whole run, and the offset search cannot run at a looser
-tolerance without moving offsets (one comparator by 1.6 mV at reltol 1e-3). The budget stands in
-`signoff/pending` as `ci_budget`. The spec benches ended about 95 minutes after the run started.
+### Run time
+
+The clean-clone run of 3c5bd7e took 89 minutes of wall time (1:29:02) and 571 CPU-minutes of user and system time (34,236 s)
+(`/usr/bin/time -v` around `.ci/run`), alone on the machine's 8 cores. Its spec benches took 3,608 s,
+its planted faults 1,552 s (each fault a single-core signoff run of its row at the three corners, the longest two rerunning `model`). Bench times, from the first file to the last of each run folder, with
+eight runs at once: `linearity` 385 to 538 s a run (33 runs), `convert` 1,297 to 1,630 s a corner
+and `codes` 1,281 s, `model` 673 to 711 s a corner (two processes each), `th_step` 285 to 392 s,
+`hold_phase` 229 to 257 s, `cin` 224 to 245 s, `comparator` 162 to 206 s, `flow` 200 s, `startup`
+5 to 6 s, `logic` 4 s and `bias_loop` under 1 s. `convert` at fast_hot and `model` pass a third of
+their time-outs (75 and 30 minutes).
+
+The budget of the design review (finding 25: `linearity` 2.5 minutes a run, `convert` and `codes` 15,
+`model` 7 a corner, 45 minutes and 220 CPU-minutes in all) is not met, and stands in
+`signoff/pending` as `ci_budget`. In ngspice's own count (`rusage`), loading the devices takes 82% of the held pass and 92% of
+the offset search of a linearity run, whose held transient (with the 31 comparators on the extracted array), DC sweeps and
+offset search each sample must run. The attempts, each measured against the run of 6d32cde:
+
+| Attempt | Figures | Time | Taken |
+|---|---|---|---|
+| offset search at reltol 1e-3 | one comparator offset moved by 1.6 mV | not recorded | no |
+| held pass to 0.4 ns past the third strobe, DC sweeps at 2 and 4 mV instead of 1 and 2 | levels within 1e-4 LSB, settled fraction within 2e-4, six seeds and three corners | DC sweeps 58% fewer points | yes |
+| converting runs with trapezoidal integration, trtol 7, steps up to 50 ps | the same codes at slow_cold and fast_hot and in the staircase; at typical one record sample of ideal code 4 converted to 4 instead of 3 | 29% less at typical on the one-stage array (21 to 15 minutes) | yes |
+| KLU in `th_step`, `comparator` and the model's amplifier and decision decks | `th_memory` 0.0888 / 0.1710 / 0.0096 against 0.0889 / 0.1710 / 0.011 | factoring and solving took 44% of a `th_step` run at typical before | yes |
+| trapezoidal integration at reltol 1e-4 in the held pass and the offset search | held span within 0.12 mV, settled fraction within 0.0007, offsets within 3 uV, three corners without mismatch | 12 to 17% less on the held pass, 8 to 17% on the search | no: the kit notes warn of stalled time steps on SG13G2 devices without gear, and the thirty seeds were not tried |
+| gear at reltol 1e-3 in the held pass | strobe up to 24 ps earlier, settled fraction up to 0.012 lower | 27 to 36% less on the held pass | no |
+| (trial) ideal resistors in place of the rppd units; the extraction's 428 dummy resistors and 116 dummy transistors left out | not a design | 17% and 12% less on the held pass at typical | no: a layout or model change, not tried on the design |
 
 ## Commands
 
