@@ -99,7 +99,7 @@ SFDR, 23.44 MHz, 32-point record                       37.3     37.3     38.6   
 SNDR, 23.44 MHz, 32-point record                       32.2     34.5     34.5     dB     extracted array
 worst code error against the ideal code                0        0        1        LSB    extracted array
 SNDR, 39.8 MHz, 1024-point record, -0.5 dBFS           30.80    30.83    31.25    dB     model
-effective resolution bandwidth                         1337     1387     1869     MHz    model
+effective resolution bandwidth                         1337     1387     1868     MHz    model
 model against transistors, INL without mismatch        0.036    0.056    0.087    LSB    model
 differential input capacitance per side                234      258      281      fF     extracted array
 analog power, ladder included, converting              4.50     6.74     10.14    mW     extracted array

@@ -67,7 +67,7 @@ list (`settled_fraction` and the termination-length fault), and SIGNOFF PASS for
 | bias_startup | <= 2 us | schematic | 0.17 | 0.23 | 0.10 | met |
 | sndr_model, 39.8 MHz | >= 28 dB | model | 30.83 | 30.80 | 31.25 | met |
 | model_inl | <= 0.15 LSB | model against extracted array | 0.056 | 0.036 | 0.087 | met |
-| erbw_model (stretch) | >= 100 MHz | model | 1387 | 1337 | 1869 | met |
+| erbw_model (stretch) | >= 100 MHz | model | 1387 | 1337 | 1868 | met |
 | logic_bench | 0 failures | RTL and model | 0 | | | met |
 | logic_reset | 0 unknown bits | RTL and model | 0 | | | met |
 | flow_violations | 0 | routed encoder | 0 | | | met |
