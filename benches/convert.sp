@@ -1,10 +1,9 @@
 * convert, second pass: the converting run, ladder set from the first pass
 
 * trtol 7 with trapezoidal integration (convert_ports.sp): gear needed 3, since at 7 a sample 1 mV above
-* the top threshold converted to 30 at typical. On the one-stage array trapezoidal at 7 gave every
-* comparator word that gear gave at 3, at the three corners and in the staircase; on the two-stage array
-* at typical it gave the same staircase and the same record but for one sample, whose ideal code is 4,
-* which converted to 4 against gear's 3
+* the top threshold converted to 30 at typical. Trapezoidal at 7 gave the codes of gear at 3 in the
+* records at slow_cold and fast_hot and in the staircase at typical; in the record at typical one
+* sample, whose ideal code is 4, converted to 4 against gear's 3
 .option trtol=7
 
 .param fin={3/32/period} asig={0.5*fullscale*10**(-0.5/20)} phase=0.3

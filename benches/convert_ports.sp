@@ -4,9 +4,8 @@
 
 * klu and reltol 1e-3: a 40 ns stretch of the converting run took 98 s against 227 s with the sparse
 * solver and reltol 1e-4, and the 300 ns run at typical would not finish in 20 minutes otherwise
-* trapezoidal integration in place of the configuration's gear: on the one-stage array the first pass
-* took 14 to 24% fewer iterations, and its held gain, offset and delay lay closer to a run at reltol
-* 1e-4 and trtol 1
+* trapezoidal integration in place of the configuration's gear, for run time (convert.sp says what
+* it changed in the codes); the held gain moved by 0.08% and the sampling delay by 2 ps at typical
 .option klu reltol=1e-3 method=trap
 
 * the extracted array leaves a floating body node at every resistor unit, which the netlist ties
