@@ -637,9 +637,10 @@ Run time of the converting transient
    device and replays the thermometer words after it, which gives the same codes as ``d_cosim``. With
    gear integration it needed ``trtol=3``, because at the default of 7 one record sample 1 mV above the
    top threshold converted to 30 instead of 31. Both passes now integrate with the trapezoidal rule at
-   the default ``trtol`` of 7, with steps of up to 50 ps: at typical on the two-stage array the
-   staircase gave the same codes as gear at ``trtol=3``, and the record the same codes but one, a
-   sample whose ideal code is 4, converted to 4 where gear gave 3.
+   the default ``trtol`` of 7, with steps of up to 50 ps. Against gear at ``trtol=3`` in the clean-clone
+   run of 6d32cde (extracted array), the ``signoff sim`` runs of the change before commit 3c5bd7e gave
+   the same records at slow_cold and fast_hot and the same staircase at typical; the record at typical
+   gave the same codes but one, a sample whose ideal code is 4, converted to 4 where gear gave 3.
 
 Sampling delay before the edge
    The measurement code first took the sampling delay as lying between zero and one period. With a
@@ -686,7 +687,8 @@ Planted-fault builds at once
 
 Solver of the remaining transient decks
    ``th_step``, ``comparator`` and the model's amplifier and decision decks ran on ngspice's default
-   sparse solver; in a trial ``th_step`` run at typical, factoring and solving took 44% of the run.
+   sparse solver; in a trial run of the ``th_step`` deck of the clean-clone run of 6d32cde at typical
+   (extracted array, trapezoidal integration), factoring and solving took 44% of the run.
    They use KLU, as the other testbenches do, with the same tolerances. The model's block deck keeps
    the sparse solver, because ngspice's noise analysis does not run under KLU.
 

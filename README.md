@@ -139,13 +139,14 @@ The budget of the design review (finding 25: `linearity` 2.5 minutes a run, `con
 `model` 7 a corner, 45 minutes and 220 CPU-minutes in all) is not met, and stands in
 `signoff/pending` as `ci_budget`. In ngspice's own count (`rusage`), loading the devices takes 82% of the held pass and 92% of
 the offset search of a linearity run, whose held transient (with the 31 comparators on the extracted array), DC sweeps and
-offset search each sample must run. The attempts, each measured against the run of 6d32cde:
+offset search each sample must run. The attempts, each on the extracted array and measured against
+the run of 6d32cde unless the row names another:
 
 | Attempt | Figures | Time | Taken |
 |---|---|---|---|
 | offset search at reltol 1e-3 | one comparator offset moved by 1.6 mV | not recorded | no |
 | held pass to 0.4 ns past the third strobe, DC sweeps at 2 and 4 mV instead of 1 and 2 | levels within 1e-4 LSB, settled fraction within 2e-4, six seeds and three corners | DC sweeps 58% fewer points | yes |
-| converting runs with trapezoidal integration, trtol 7, steps up to 50 ps | the same codes at slow_cold and fast_hot and in the staircase; at typical one record sample of ideal code 4 converted to 4 instead of 3 | 29% less at typical on the one-stage array (21 to 15 minutes) | yes |
+| converting runs with trapezoidal integration, trtol 7, steps up to 50 ps | the same codes at slow_cold and fast_hot and in the staircase; at typical one record sample of ideal code 4 converted to 4 instead of 3 | 29% less at typical on the one-stage array (21 to 15 minutes, scratch runs before commit 6d32cde) | yes |
 | KLU in `th_step`, `comparator` and the model's amplifier and decision decks | `th_memory` 0.0888 / 0.1710 / 0.0096 against 0.0889 / 0.1710 / 0.011 | factoring and solving took 44% of a `th_step` run at typical before | yes |
 | trapezoidal integration at reltol 1e-4 in the held pass and the offset search | three corners without mismatch: held span within 0.12 mV, settled fraction within 0.0007, offsets within 3 uV; all 33 runs (against the run of 3c5bd7e): every run finished, the row figures within 1e-4 LSB, but 48 of the 930 offsets moved by one search step (1.0 to 1.5 mV) and one seed's DNL by 0.022 LSB | 12 to 17% less on the held pass and 8 to 17% on the search alone; 190 against 256 run-minutes for the 33 runs | no: it moves offsets by a search step, as reltol 1e-3 did |
 | gear at reltol 1e-3 in the held pass | strobe up to 24 ps earlier, settled fraction up to 0.012 lower | 27 to 36% less on the held pass | no |
