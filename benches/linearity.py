@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 
 from gruvane_measure import MeasureError  # noqa: E402
 from gruvane_measure.hold import sample, settled_fraction, strobe_edges  # noqa: E402
-from gruvane_measure.linearity import crossings, summary, transition_levels  # noqa: E402
+from gruvane_measure.linearity import crossings, first_stage_edge, summary, transition_levels  # noqa: E402
 from gruvane_measure.wrdata import column, read_table  # noqa: E402
 
 TRANSITIONS = 31
@@ -101,7 +101,7 @@ def transitions(folder):
         raise MeasureError(f"{sweep_path}: ladder {ladder:.4g} V is not half the held span {span:.4g} V")
     outputs = np.array([column(sweep, f"d{j}", sweep_path) for j in range(1, TRANSITIONS + 1)])
     first = np.array([column(sweep, f"f{k}", sweep_path) for k in range(1, PREAMPS + 1)])
-    _, first_gains = crossings(x, first)
+    first_points, first_gains = crossings(x, first)
     first_gain = float(np.mean([first_gains[k - 1] for k in MIDDLE_PREAMPS]))
     first_cm = float(np.interp(0.0, x, column(sweep, "f8cm", sweep_path)))
 
@@ -116,6 +116,7 @@ def transitions(folder):
     return {
         "levels": levels,
         "gains": gains,
+        "first_points": first_points,
         "first_gain": first_gain,
         "first_cm": first_cm,
         "offsets": offsets,
@@ -134,6 +135,9 @@ def main():
 
     for name in ("dnl_peak_lsb", "inl_peak_lsb", "inl_edge_lsb", "inl_first_lsb", "inl_last_lsb"):
         print(f"{name} = {figures[name]:.4f}")
+    # the first stage's own termination, which the second stage's averaging hides in part
+    for name, value in first_stage_edge(found["first_points"], lsb).items():
+        print(f"{name} = {value:.4f}")
     print(f"transition_first_lsb = {levels[0] / lsb:.4f}")
     print(f"transition_last_lsb = {levels[-1] / lsb:.4f}")
     print(f"th_span_v = {found['span']:.5f}")

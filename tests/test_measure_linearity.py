@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from gruvane_measure import MeasureError
-from gruvane_measure.linearity import crossings, inl_dnl, summary, transition_levels
+from gruvane_measure.linearity import crossings, first_stage_edge, inl_dnl, summary, transition_levels
 
 LSB = 0.021
 
@@ -136,3 +136,36 @@ def test_summary_peaks_anywhere(index, step):
     assert figures["inl_peak_lsb"] == pytest.approx(abs(step))
     assert figures["dnl_peak_lsb"] == pytest.approx(abs(step))
     assert figures["inl_edge_lsb"] == pytest.approx(0, abs=1e-12)
+
+
+def first_stage_ideal():
+    return (2 * np.arange(1, 17) - 17) * LSB
+
+
+@pytest.mark.parametrize("first, last", [(0.46, -0.07), (0.07, -0.46)])
+def test_first_stage_edge_picks_the_worst_end(first, last):
+    points = first_stage_ideal()
+    points[0] += first * LSB
+    points[15] += last * LSB
+    points[7] += 0.6 * LSB
+    figures = first_stage_edge(points, LSB)
+    assert figures["first_stage_edge_lsb"] == pytest.approx(0.46)
+    assert figures["first_stage_inl_first_lsb"] == pytest.approx(first)
+    assert figures["first_stage_inl_last_lsb"] == pytest.approx(last)
+
+
+def test_first_stage_crossings_sit_on_odd_transitions():
+    # read on the first 16 transitions instead of the odd ones, the top end sits 15 LSB off
+    assert first_stage_edge(first_stage_ideal(), LSB)["first_stage_edge_lsb"] == pytest.approx(0, abs=1e-12)
+    assert first_stage_edge(ideal_levels()[::2], LSB)["first_stage_edge_lsb"] == pytest.approx(0, abs=1e-12)
+    assert first_stage_edge(ideal_levels()[:16], LSB)["first_stage_edge_lsb"] == pytest.approx(15)
+    assert first_stage_edge(first_stage_ideal() / 2, LSB)["first_stage_edge_lsb"] == pytest.approx(7.5)
+
+
+def test_first_stage_edge_needs_16_crossings():
+    with pytest.raises(MeasureError, match="expected 16"):
+        first_stage_edge(first_stage_ideal()[:15], LSB)
+    with pytest.raises(MeasureError, match="not finite"):
+        first_stage_edge(np.where(np.arange(16) == 3, np.nan, first_stage_ideal()), LSB)
+    with pytest.raises(MeasureError, match="positive"):
+        first_stage_edge(first_stage_ideal(), 0.0)

@@ -79,3 +79,22 @@ def summary(levels, lsb):
         "inl_first_lsb": float(inl[0]),
         "inl_last_lsb": float(inl[-1]),
     }
+
+
+def first_stage_edge(points, lsb):
+    """INL of the first stage's two outermost zero crossings, in LSB of the converter.
+
+    The first stage's k-th output crosses zero at transition 2k - 1 (the second stage interpolates
+    the even ones), so its 16 crossings lie at (2k - 17) LSB from mid-scale, with no fit.
+    """
+    points = as_vector(points, "first-stage crossings")
+    if points.size != MIDDLE:
+        raise MeasureError(f"first-stage crossings: {points.size} values, expected {MIDDLE}")
+    lsb = as_number(lsb, "lsb", positive=True)
+    ideal = (2 * np.arange(1, MIDDLE + 1) - (MIDDLE + 1)) * lsb
+    inl = (points - ideal) / lsb
+    return {
+        "first_stage_edge_lsb": float(max(abs(inl[0]), abs(inl[-1]))),
+        "first_stage_inl_first_lsb": float(inl[0]),
+        "first_stage_inl_last_lsb": float(inl[-1]),
+    }
