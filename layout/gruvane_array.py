@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import sys
 import tempfile
 
@@ -14,7 +15,8 @@ tempfile.tempdir = tempfile.mkdtemp(prefix="gruvane_pycells_")
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401
 
-os.rmdir(tempfile.tempdir)
+# the folder keeps the modules' byte code where Python writes it
+shutil.rmtree(tempfile.tempdir)
 tempfile.tempdir = None
 
 # device sizes, um, as in the schematic; sizes off the 5 nm grid are drawn on the nearest point of it
