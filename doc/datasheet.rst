@@ -83,7 +83,7 @@ Minimum and maximum are the extremes over the three corners, and typical is the 
 Mismatch figures are the worst of ten fixed seeds at each corner. The source says whether a figure
 comes from the transistors with the drawn array extracted (capacitance only) and every other block
 as schematic, from the schematic alone, or from the real-number model. Every figure comes from the
-clean-clone CI run of commit 3c5bd7e, the run of the README's results.
+clean-clone CI run of commit 6c21a53, the run of the README's results.
 
 =====================================================  =======  =======  =======  =====  =====================
 Characteristic                                         min      typ      max      unit   source
@@ -95,6 +95,7 @@ peak DNL, worst of ten seeds                           0.40     0.41     0.48   
 peak INL, worst of ten seeds                           0.41     0.41     0.47     LSB    extracted array
 peak INL, no mismatch                                  0.043    0.045    0.080    LSB    extracted array
 INL of the outermost transitions, no mismatch          0.016    0.016    0.025    LSB    extracted array
+INL of the first stage's edge crossings, no mismatch   0.0015   0.0095   0.0251   LSB    extracted array
 SFDR, 23.44 MHz, 32-point record                       37.3     37.3     38.6     dBc    extracted array
 SNDR, 23.44 MHz, 32-point record                       32.2     34.5     34.5     dB     extracted array
 worst code error against the ideal code                0        0        1        LSB    extracted array
@@ -402,7 +403,14 @@ Edge and the first stage's termination
    A first-stage termination drawn at the averaging resistors' length (13 kohm instead of 8.7) moved
    the one-stage array's outermost transitions only to 0.13 LSB on the transistors and 0.11 LSB in
    the model, because the interface amplifier's shift stage sets the edge and the termination only
-   trims it. The planted fault is therefore the sign slip 2 R1 + R0 (44 kohm).
+   trims it. The planted fault is therefore the sign slip 2 R1 + R0 (44 kohm). Behind the second
+   stage the same slip moved the converter's outermost transitions only to 0.146 LSB at typical
+   (``signoff sim`` of ``linearity`` on a patched copy of commit b516b8e, extracted) and the model's
+   to 0.19 to 0.20 LSB (the fault's run in the clean-clone CI run of 3c5bd7e), because the second
+   stage's averaging passes only part of the first stage's edge error to them. The first stage's own
+   outermost zero crossings, read against transitions 1 and 31 by ``linearity`` and held to the edge
+   limit of 0.3 LSB (``first_stage_edge``), move to 0.460 / 0.506 / 0.451 LSB at typical / slow_cold
+   / fast_hot with the slip (the fault's run in the clean-clone CI run of 6c21a53).
 
 Input capacitance at the held common mode
    At the held common mode the first cut's array read 372 fF at fast_hot against 350 fF. The ``cin``
@@ -602,8 +610,10 @@ cycles, the staircase through all 32 code centres, at typical.
 common mode from the held levels, measures the settled fraction of outputs 15 to 17 (the comparator
 inputs) at the strobe against a DC sweep at the same ladder, and sweeps the array through both
 stages. It prints the first stage's gain at mid-scale (first-stage outputs 8 and 9), the second
-stage's (the array's over the first's), the first stage's output common mode and the gain at the
-strobe. A second pass strobes the 31 comparators alone through the second stage's output resistance
+stage's (the array's over the first's), the first stage's output common mode, the gain at the
+strobe, and the INL of the first stage's two outermost zero crossings against transitions 1 and 31
+(``first_stage_edge``), which guards the first stage's termination where the second stage's
+averaging hides part of its error from the converter's edge. A second pass strobes the 31 comparators alone through the second stage's output resistance
 (2.7 kohm at the odd outputs and 6.7 kohm at the even ones, 40 fF per side) at the array's output
 common mode, and finds each offset by successive approximation over six strobes. Each offset is
 referred to the array input through the DC gain of both stages at its crossing times the settled
@@ -683,7 +693,9 @@ Planted-fault builds at once
    the three builds stopped with a missing ``/tmp/via_stack_code_pre.py``: the kit's cell library
    writes each preprocessed cell module to one fixed name in the temporary folder and removes it
    after loading, so one build removed the other's file. The layout generator now gives the library a
-   temporary folder of its own for each build.
+   temporary folder of its own for each build. A clean-clone run with a bare environment, where
+   Python writes byte code, then stopped on removing that folder, which held the modules' byte
+   code; the folder is now removed whole.
 
 Solver of the remaining transient decks
    ``th_step``, ``comparator`` and the model's amplifier and decision decks ran on ngspice's default
@@ -867,7 +879,7 @@ converting run, plus the wiring across the array) and holds for at least 1.0 ns,
 leaves half the period to its consumer. ``rst_n`` is asynchronous, with its release bounded to one
 period.
 
-In the clean-clone CI run of 3c5bd7e the routed encoder had no DRC, antenna or routing violation, and its
+In the clean-clone CI run of 6c21a53 the routed encoder had no DRC, antenna or routing violation, and its
 worst slack, of setup and hold together, was 0.251 ns at the slow corner and 0.106 ns at the fast
 corner. The slow corner is set by a ``therm`` input against its 3.2 ns budget, the fast corner by
 the hold of ``code`` into its port.

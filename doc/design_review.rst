@@ -259,7 +259,8 @@ resistor network at the measured typical parameters.
      - the termination taken from the model's network solve with the measured currents (R0, with
        6 R0 between second-stage neighbours) and then set on ``linearity`` at the three corners
      - ``inl_edge`` and ``model_inl_edge`` at every corner and at ff, 70 C, 1.08 V; the planted fault
-       ``second_termination_open.patch``, caught by ``inl_edge``
+       ``second_termination_open.patch``, caught by ``inl_edge``; ``first_stage_edge`` holds the
+       first network's own outermost crossings, with the planted fault ``termination_length.patch``
    * - 25
      - The CI run does not fit its budget: 318 to 388 CPU-minutes for the one-stage converter, and
        signoff runs the 33 linearity samples before the converting runs
@@ -267,6 +268,8 @@ resistor network at the measured typical parameters.
      - per-run budgets (``linearity`` 2.5 minutes, ``convert`` and ``codes`` 15, ``model`` 7 a
        corner, 220 CPU-minutes and 45 minutes on 8 cores in all), each measured in the clean-clone
        run; a shorter held pass and fewer DC points in ``linearity``, trapezoidal converting runs and
-       KLU in the remaining large transient decks brought the run to 89 minutes and 571 CPU-minutes, so the budget
-       is not met and stands in the pending list (``ci_budget``)
-     - the README's run times, attempts and CPU total of the clean-clone ``.ci/run`` of 3c5bd7e
+       KLU in the remaining large transient decks brought the run to 89 minutes and 571 CPU-minutes
+       (clean-clone run of 3c5bd7e), and the first-stage termination fault judged on ``linearity``
+       instead of ``model`` to 77 minutes and 502 CPU-minutes, so the budget is not met and stands in
+       the pending list (``ci_budget``)
+     - the README's run times, attempts and CPU total of the clean-clone ``.ci/run`` of 6c21a53

@@ -44,13 +44,13 @@ describes the IP, its timing, its real-number model and the design of each block
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 3c5bd7e on 2026-12-21 (HOME
+Every figure below comes from the clean-clone `.ci/run` of commit 6c21a53 on 2026-12-21 (HOME
 empty, 8 cores, nothing else running), read from its run folders. In that run the drawn array is
 simulated as extracted (capacitance only) wherever a bench includes it, and every other block as
 schematic; the View column says which, and model rows come from the real-number model with
 parameters measured in the same run. Mismatch rows take the worst of ten fixed seeds at each
 corner. Rows marked open stand in `signoff/pending`. The run ended in SIGNOFF OPEN for `signoff/gruvane.toml`, every failure standing in the pending
-list (`settled_fraction` and the termination-length fault), and SIGNOFF PASS for
+list (`settled_fraction`), and SIGNOFF PASS for
 `signoff/gruvane_array.toml`; `.ci/run` exited 0.
 
 | Row | Limit | View | typical | slow_cold | fast_hot | State |
@@ -79,6 +79,7 @@ list (`settled_fraction` and the termination-length fault), and SIGNOFF PASS for
 | decision_margin (project) | >= 0.2 ns | extracted array | 0.73 | 0.23 | 0.96 | met |
 | decision_errors (project) | 0 | extracted array | 0 | 0 | 0 | met |
 | held_movement (project) | <= 0.25 LSB | extracted array | 0.054 | 0.095 | 0.122 | met |
+| first_stage_edge (project, no mismatch) | <= 0.3 LSB | extracted array | 0.0095 | 0.0251 | 0.0015 | met |
 | model_inl_edge (project) | <= 0.3 LSB | model | 0.057 | 0.057 | 0.066 | met |
 
 The flow rows are judged once, at typical, because the flow times its own slow and fast Liberty
@@ -90,8 +91,12 @@ with the array redrawn and extracted: the T/H switch-phase fault gives `th_memor
 LSB and the two-input bubble 9 failures of `logic_bench` (both caught); the second stage's
 termination left open gives `inl_edge` 0.279 / 0.306 / 0.265 LSB, caught at slow_cold only; the
 shift stage wired to its reference taps gives a model error (`model_inl`) of 0.65 / 0.66 / 0.63 LSB
-(caught); the first-stage terminations drawn at 2 R1 + R0 give `model_inl_edge` 0.19 / 0.20 / 0.20
-LSB against 0.3, so that fault is not caught and stands in the pending list as a listed miss.
+(caught); the first-stage terminations drawn at 2 R1 + R0 give `first_stage_edge` 0.460 / 0.506 /
+0.451 LSB (caught). Behind the second stage that slip moves the converter's outermost transitions
+only to 0.146 LSB at typical (`signoff sim` of `linearity` on a patched copy of b516b8e, extracted),
+and in the clean-clone run of 3c5bd7e it gave `model_inl_edge` 0.19 / 0.20 / 0.20 LSB, so neither
+edge row catches it; `first_stage_edge` reads the first stage's own outermost zero crossings
+against transitions 1 and 31, with the specification's edge limit.
 `signoff/gruvane_array.toml` passed in the same run (DRC 0, LVS match, gain row 4.31 / 5.02 / 3.44
 against 1.4, layout fault caught by LVS).
 
@@ -126,14 +131,18 @@ and 29 fF on the schematic.
 
 ### Run time
 
-The clean-clone run of 3c5bd7e took 89 minutes of wall time (1:29:02) and 571 CPU-minutes of user and system time (34,236 s)
-(`/usr/bin/time -v` around `.ci/run`), alone on the machine's 8 cores. Its spec benches took 3,608 s,
-its planted faults 1,552 s (each fault a single-core signoff run of its row at the three corners, the longest two rerunning `model`). Bench times, from the first file to the last of each run folder, with
-eight runs at once: `linearity` 385 to 538 s a run (33 runs), `convert` 1,297 to 1,630 s a corner
-and `codes` 1,281 s, `model` 673 to 711 s a corner (two processes each), `th_step` 285 to 392 s,
-`hold_phase` 229 to 257 s, `cin` 224 to 245 s, `comparator` 162 to 206 s, `flow` 200 s, `startup`
-5 to 6 s, `logic` 4 s and `bias_loop` under 1 s. `convert` at fast_hot and `model` pass a third of
-their time-outs (75 and 30 minutes).
+The clean-clone run of 6c21a53 took 77 minutes of wall time (1:17:04) and 502 CPU-minutes of user
+and system time (30,032 s user and 107 s system, `/usr/bin/time -v` around `.ci/run`), alone on the
+machine's 8 cores. Its spec benches took 3,316 s and its planted faults 1,148 s (each fault a signoff
+run of its row at the three corners, given `-j 1`, which started two corners at once and the third
+when one ended; `shift_on_reference` reruns `model`, the two termination faults rerun `linearity`
+without mismatch). Bench times, from the first file to the last of each run folder, with eight runs
+at once: `linearity` 420 to 516 s a run (33 runs), `convert` 1,204 to 1,400 s a corner and `codes`
+1,020 s, `model` 650 to 679 s a corner (two processes each), `th_step` 275 to 371 s, `hold_phase`
+179 to 234 s, `cin` 240 to 246 s, `comparator` 110 to 132 s, `flow` 190 s, `startup` and `logic`
+5 s each and `bias_loop` under 1 s. `model` passes a third of its time-out of 30 minutes. The run of
+3c5bd7e took 89 minutes and 571 CPU-minutes, with faults at 1,552 s: there the first-stage
+termination fault reran `model` at the three corners; every figure that both runs give is the same.
 
 The budget of the design review (finding 25: `linearity` 2.5 minutes a run, `convert` and `codes` 15,
 `model` 7 a corner, 45 minutes and 220 CPU-minutes in all) is not met, and stands in
