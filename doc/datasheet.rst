@@ -613,9 +613,10 @@ stages. It prints the first stage's gain at mid-scale (first-stage outputs 8 and
 stage's (the array's over the first's), the first stage's output common mode, the gain at the
 strobe, and the INL of the first stage's two outermost zero crossings against transitions 1 and 31
 (``first_stage_edge``), which guards the first stage's termination where the second stage's
-averaging hides part of its error from the converter's edge. A second pass strobes the 31 comparators alone through the second stage's output resistance
-(2.7 kohm at the odd outputs and 6.7 kohm at the even ones, 40 fF per side) at the array's output
-common mode, and finds each offset by successive approximation over six strobes. Each offset is
+averaging hides part of its error from the converter's edge. A second pass strobes the 31
+comparators alone through the second stage's output resistance (2.7 kohm at the odd outputs and
+6.7 kohm at the even ones, 40 fF per side) at the array's output common mode, and finds each offset
+by successive approximation over six strobes. Each offset is
 referred to the array input through the DC gain of both stages at its crossing times the settled
 fraction.
 
