@@ -143,6 +143,9 @@ at once: `linearity` 420 to 516 s a run (33 runs), `convert` 1,204 to 1,400 s a 
 5 s each and `bias_loop` under 1 s. `model` passes a third of its time-out of 30 minutes. The run of
 3c5bd7e took 89 minutes and 571 CPU-minutes, with faults at 1,552 s: there the first-stage
 termination fault reran `model` at the three corners; every figure that both runs give is the same.
+A second clean-clone run, of c0714c0 (documents changed after 6c21a53), took 82 minutes (1:21:58)
+and 508 CPU-minutes (30,366 s user, 107 s system), with spec benches at 3,314 s and faults at
+1,441 s, and gave the same figures.
 
 The budget of the design review (finding 25: `linearity` 2.5 minutes a run, `convert` and `codes` 15,
 `model` 7 a corner, 45 minutes and 220 CPU-minutes in all) is not met, and stands in
