@@ -59,13 +59,17 @@ def transition_levels(x, outputs, offsets, settled=1.0):
     return points + offsets / (gains * settled), gains
 
 
+def _ideal_levels(lsb):
+    """The 31 ideal transitions, (j - 16) LSB from mid-scale."""
+    return (np.arange(1, TRANSITIONS + 1) - MIDDLE) * lsb
+
+
 def inl_dnl(levels, lsb):
     levels = as_vector(levels, "levels")
     if levels.size != TRANSITIONS:
         raise MeasureError(f"levels: {levels.size} values, expected {TRANSITIONS}")
     lsb = as_number(lsb, "lsb", positive=True)
-    ideal = (np.arange(1, TRANSITIONS + 1) - MIDDLE) * lsb
-    inl = (levels - ideal) / lsb
+    inl = (levels - _ideal_levels(lsb)) / lsb
     dnl = np.diff(levels) / lsb - 1.0
     return inl, dnl
 
@@ -85,14 +89,13 @@ def first_stage_edge(points, lsb):
     """INL of the first stage's two outermost zero crossings, in LSB of the converter.
 
     The first stage's k-th output crosses zero at transition 2k - 1 (the second stage interpolates
-    the even ones), so its 16 crossings lie at (2k - 17) LSB from mid-scale, with no fit.
+    the even ones), so its 16 crossings are compared with the odd ideal transitions, with no fit.
     """
     points = as_vector(points, "first-stage crossings")
     if points.size != MIDDLE:
         raise MeasureError(f"first-stage crossings: {points.size} values, expected {MIDDLE}")
     lsb = as_number(lsb, "lsb", positive=True)
-    ideal = (2 * np.arange(1, MIDDLE + 1) - (MIDDLE + 1)) * lsb
-    inl = (points - ideal) / lsb
+    inl = (points - _ideal_levels(lsb)[::2]) / lsb
     return {
         "first_stage_edge_lsb": float(max(abs(inl[0]), abs(inl[-1]))),
         "first_stage_inl_first_lsb": float(inl[0]),
