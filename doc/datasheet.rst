@@ -348,15 +348,53 @@ Second stage sized at slow_cold
    6          as 3 with an equaliser driver of 32/16 um, a shorter ``eq`` pulse     0.82       2.3
               and 2/0.13 um equalisers
    7          as 6 with 6 R0 between second-stage neighbours                        0.80       2.3
+   8          as 7 with the first stage at twice its current and width, its         0.86       2.8
+              current density kept, and half its resistances: pairs 12/0.2 um,
+              tails 134/0.5 um, interface pairs 16.98/0.283 um, sinks 42/1.6 um,
+              loads 8.7 kohm, averaging 13 kohm, terminations 4.4 kohm
    =========  ====================================================================  =========  ============
 
    Attempt 5 took the slow_cold decision margin to -0.09 ns (``comparator``), because the
    comparator decides no faster behind the second stage's 6.7 kohm than behind the one-stage
    array's 16 kohm at slow_cold. Attempt 4 added
    36 devices to the drawn rows for 0.02, and was not kept. Attempt 7 traded 0.02 of settled
-   fraction for 0.05 LSB less systematic INL at slow_cold and is the present design. The first
-   stage reaches 0.93 of its DC output by the strobe at slow_cold, and the second stage follows it
-   by about 0.3 ns.
+   fraction for 0.05 LSB less systematic INL at slow_cold and is the present design; rerun beside
+   attempt 8 on commit 2cb5445 it gives 0.80 and 2.2. Attempt 8 would add about 0.7 mW at typical
+   (the first stage's current doubled), and two 134/0.5 um tails of eight 16.75 um fingers do not fit
+   side by side in the drawn 16 um slice. It was not drawn: its settled fraction on the schematic
+   stays below what the extracted array needs, since the drawn array loses about 0.13 against its
+   schematic (0.67 against 0.80 at slow_cold). Why the outputs lag is in the next note.
+
+Settling after an over-range sample
+   The settled-fraction miss is a large-signal lag, not the outputs' time constant. At slow_cold on
+   the schematic (the ``hold_phase`` deck of commit 2cb5445, rerun with the first-stage output 8,
+   its tail nodes and the second-stage tail node written, and an AC analysis at the probe's held
+   level), the first stage's pole is at 313 MHz (0.51 ns) and the comparator inputs' at 265 to
+   292 MHz, which would leave about 2% by the strobe, 2.1 ns after the equalisers open. The
+   waveforms show what happens instead:
+
+   - After the -fs sample each preamplifier's tail node sits about 0.13 V below its balanced level,
+     since it follows the lower gate of its pair, and the T/H's reset at the start of track drags
+     both inputs down further. Only what the tail current (about 10 uA at slow_cold) leaves over
+     recharges it, and it reaches its balanced 0.80 V 1.6 ns into track.
+   - Meanwhile the pairs are starved: the first stage's output common mode falls from 0.26 V during
+     the equaliser pulse to 0.12 V, against 0.18 V at DC, and is back to 0.175 V only at the strobe.
+     Its output 8 stands at 0.92 to 0.94 of its DC value at the strobe.
+   - The second stage's input common mode is that output common mode, so its tail node, which
+     carries the 670/0.5 um tail's drain and overlap capacitance, is dragged with it and climbs back
+     more slowly still. At the strobe it is 20 mV below its DC level of 0.81 V, the second stage's
+     output common mode is 13% low (0.161 against 0.185 V) and so is its current, and the
+     comparator inputs stand at 0.80 of their DC value (output 15 at 0.85).
+
+   Diagnostics on the schematic at slow_cold, none of them a design: without the T/H's reset the
+   settled fraction is 0.82; with ideal 106 uA sources in place of the second-stage tails it is
+   0.88, and 0.94 with attempt 8's first stage. A shorter first-stage tail, 67/0.25 um, to carry
+   twice the current in the same capacitance, carried about 0.9 of the 0.5 um tail's current at the
+   same ``pbias`` instead of twice, so the tails stay at the bias mirror's 0.5 um. The levers that follow from this are a second-stage tail node with less capacitance for
+   its current, which needs a bias of its own at a higher current density, and a first stage whose
+   tail nodes do not swing with an over-range sample. A lighter first-stage output, the first lever
+   of the architecture's list, shortens a time constant that does not set the figure on the
+   schematic; what part of the drawn array's further 0.13 it would recover was not measured.
 
 Equaliser pulse too weak for two stages
    With 51 equalisers of 4/0.13 um on ``eq``, the clock's 8/4 um driver reached only 0.69 V within
