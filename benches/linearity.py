@@ -67,9 +67,19 @@ def comparator_offsets(folder):
 def transitions(folder):
     """Both passes at the corner: the array's transition levels at its input, with what they were found from."""
     # first pass: held span and common mode, settled fraction at the strobe, dc sweeps of the array
-    held_text = passes.simulate(folder, "held", "gruvane linearity, held samples and array sweeps",
-                                [(ROOT / "benches/linearity_hold.sp").read_text()])
-    start_error = bias_start(held_text, "held")
+    held_run = passes.start(folder, "held", "gruvane linearity, held samples and array sweeps",
+                            [(ROOT / "benches/linearity_hold.sp").read_text()])
+    # second pass: the comparators alone, at the array's output common mode, which the first pass logs after
+    # its operating point, so the two run side by side
+    try:
+        search_text = passes.simulate(folder, "search", "gruvane linearity, comparator offset search",
+                                      [(ROOT / "benches/linearity_search.sp").read_text()],
+                                      [("cmout", passes.early(held_run, "cm_out_v"))])
+    except BaseException:
+        passes.stop(held_run)
+        raise
+    held_text = passes.finish(held_run)
+    start_error = max(bias_start(held_text, "held"), bias_start(search_text, "search"))
     path = folder / "held.dat"
     table = read_table(path)
     times = column(table, "time", path)
@@ -105,11 +115,6 @@ def transitions(folder):
     first_gain = float(np.mean([first_gains[k - 1] for k in MIDDLE_PREAMPS]))
     first_cm = float(np.interp(0.0, x, column(sweep, "f8cm", sweep_path)))
 
-    # second pass: the comparators alone, at the array's output common mode
-    search_text = passes.simulate(folder, "search", "gruvane linearity, comparator offset search",
-                                  [(ROOT / "benches/linearity_search.sp").read_text()],
-                                  [("cmout", logged(held_text, "cm_out_v"))])
-    start_error = max(start_error, bias_start(search_text, "search"))
     offsets = comparator_offsets(folder)
 
     levels, gains = transition_levels(x, outputs, offsets, settled)

@@ -281,14 +281,17 @@ def main():
         if not (ROOT / name).is_file():
             raise MeasureError(f"{name} is missing")
 
-    # the linearity passes take longest, so they run beside the block passes
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    # the linearity passes take longest, so they run beside the block passes; the decision pass needs only the
+    # array's output common mode, so it runs beside the amplifier pass, on the worker that the linearity passes
+    # have left by then
+    with ThreadPoolExecutor(max_workers=2) as pool:
         transistors = pool.submit(linearity.transitions, folder)
         th = th_pass(folder, vdd)
         top, bottom = th["common"] + th["span"] / 4, th["common"] - th["span"] / 4
         blocks = block_pass(folder, top, bottom, th["common"])
+        decided = pool.submit(decision_pass, folder, blocks["output_common"], vdd)
         amplifiers = amplifier_pass(folder, top, bottom, th["common"], blocks)
-        decisions = decision_pass(folder, blocks["output_common"], vdd)
+        decisions = decided.result()
         found = transistors.result()
 
     # comparator noise estimate: .noise of the array output at mid-scale, integrated up to the bandwidth of an

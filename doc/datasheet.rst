@@ -654,7 +654,8 @@ strobe, and the INL of the first stage's two outermost zero crossings against tr
 averaging hides part of its error from the converter's edge. A second pass strobes the 31
 comparators alone through the second stage's output resistance (2.7 kohm at the odd outputs and
 6.7 kohm at the even ones, 40 fF per side) at the array's output common mode, and finds each offset
-by successive approximation over six strobes. Each offset is
+by successive approximation over six strobes; it starts once the first pass has logged that common
+mode after its operating point, and runs beside the rest of it. Each offset is
 referred to the array input through the DC gain of both stages at its crossing times the settled
 fraction.
 
