@@ -83,7 +83,8 @@ Minimum and maximum are the extremes over the three corners, and typical is the 
 Mismatch figures are the worst of ten fixed seeds at each corner. The source says whether a figure
 comes from the transistors with the drawn array extracted (capacitance only) and every other block
 as schematic, from the schematic alone, or from the real-number model. Every figure comes from the
-clean-clone CI run of commit 6c21a53, the run of the README's results.
+clean-clone CI run of commit e66b8f9, the run of the README's results, whose bench logs are the same
+as those of the run of 6c21a53.
 
 =====================================================  =======  =======  =======  =====  =====================
 Characteristic                                         min      typ      max      unit   source

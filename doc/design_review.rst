@@ -270,6 +270,7 @@ resistor network at the measured typical parameters.
        run; a shorter held pass and fewer DC points in ``linearity``, trapezoidal converting runs and
        KLU in the remaining large transient decks brought the run to 89 minutes and 571 CPU-minutes
        (clean-clone run of 3c5bd7e), and the first-stage termination fault judged on ``linearity``
-       instead of ``model`` to 77 minutes and 502 CPU-minutes, so the budget is not met and stands in
-       the pending list (``ci_budget``)
-     - the README's run times, attempts and CPU total of the clean-clone ``.ci/run`` of 6c21a53
+       instead of ``model`` to 77 minutes and 502 CPU-minutes; running the offset search beside the
+       held pass left 78 minutes and 506 CPU-minutes (clean-clone run of e66b8f9), so the budget is
+       not met and stands in the pending list (``ci_budget``)
+     - the README's run times, attempts and CPU total of the clean-clone ``.ci/run`` of e66b8f9

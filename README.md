@@ -44,8 +44,9 @@ describes the IP, its timing, its real-number model and the design of each block
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 6c21a53 on 2026-12-21 (HOME
-empty, 8 cores, nothing else running), read from its run folders. In that run the drawn array is
+Every figure below comes from the clean-clone `.ci/run` of commit e66b8f9 on 2026-12-21 (HOME
+empty, 8 cores, nothing else running), read from its run folders; every bench log of its spec
+benches is the same as in the runs of 6c21a53 and 2cb5445. In that run the drawn array is
 simulated as extracted (capacitance only) wherever a bench includes it, and every other block as
 schematic; the View column says which, and model rows come from the real-number model with
 parameters measured in the same run. Mismatch rows take the worst of ten fixed seeds at each
@@ -131,21 +132,22 @@ and 29 fF on the schematic.
 
 ### Run time
 
-The clean-clone run of 6c21a53 took 77 minutes of wall time (1:17:04) and 502 CPU-minutes of user
-and system time (30,032 s user and 107 s system, `/usr/bin/time -v` around `.ci/run`), alone on the
-machine's 8 cores. Its spec benches took 3,316 s and its planted faults 1,148 s (each fault a signoff
+The clean-clone run of e66b8f9 took 78 minutes of wall time (1:17:32) and 506 CPU-minutes of user
+and system time (30,228 s user and 108 s system, `/usr/bin/time -v` around `.ci/run`), alone on the
+machine's 8 cores. Its spec benches took 3,248 s and its planted faults 1,238 s (each fault a signoff
 run of its row at the three corners, given `-j 1`, which started two corners at once and the third
 when one ended; `shift_on_reference` reruns `model`, the two termination faults rerun `linearity`
 without mismatch). Bench times, from the first file to the last of each run folder, with eight runs
-at once: `linearity` 420 to 516 s a run (33 runs), `convert` 1,204 to 1,400 s a corner and `codes`
-1,020 s, `model` 650 to 679 s a corner (two processes each), `th_step` 275 to 371 s, `hold_phase`
-179 to 234 s, `cin` 240 to 246 s, `comparator` 110 to 132 s, `flow` 190 s, `startup` and `logic`
-5 s each and `bias_loop` under 1 s. `model` passes a third of its time-out of 30 minutes. The run of
-3c5bd7e took 89 minutes and 571 CPU-minutes, with faults at 1,552 s: there the first-stage
-termination fault reran `model` at the three corners; every figure that both runs give is the same.
-A second clean-clone run, of c0714c0 (documents changed after 6c21a53), took 82 minutes (1:21:58)
-and 508 CPU-minutes (30,366 s user, 107 s system), with spec benches at 3,314 s and faults at
-1,441 s, and gave the same figures.
+at once: `linearity` 351 to 548 s a run (33 runs), `convert` 1,216 to 1,482 s a corner and `codes`
+1,185 s, `model` 577 to 645 s a corner, `th_step` 218 to 322 s, `hold_phase` 210 to 225 s, `cin`
+247 to 271 s, `comparator` 145 to 174 s, `flow` 196 s, `startup` and `logic` 5 and 4 s and
+`bias_loop` under 1 s. A `linearity` run starts its offset search once the held pass has logged the
+array's output common mode and runs the two side by side, and `model` runs its decision pass beside
+its amplifier pass, so a bench may hold two or three ngspice processes at once. `model` passes a
+third of its time-out of 30 minutes at typical (645 s), and `convert` comes within 18 s of a third
+of its 75 at fast_hot. The runs of 6c21a53 (77 minutes, 502 CPU-minutes, spec benches 3,316 s) and 2cb5445
+(82 minutes with two other simulations beside it, spec benches 3,338 s), before the passes ran side
+by side, gave the same figures.
 
 The budget of the design review (finding 25: `linearity` 2.5 minutes a run, `convert` and `codes` 15,
 `model` 7 a corner, 45 minutes and 220 CPU-minutes in all) is not met, and stands in
@@ -163,6 +165,7 @@ the run of 6d32cde unless the row names another:
 | trapezoidal integration at reltol 1e-4 in the held pass and the offset search | three corners without mismatch: held span within 0.12 mV, settled fraction within 0.0007, offsets within 3 uV; all 33 runs (against the run of 3c5bd7e): every run finished, the row figures within 1e-4 LSB, but 48 of the 930 offsets moved by one search step (1.0 to 1.5 mV) and one seed's DNL by 0.022 LSB | 12 to 17% less on the held pass and 8 to 17% on the search alone; 190 against 256 run-minutes for the 33 runs | no: it moves offsets by a search step, as reltol 1e-3 did |
 | gear at reltol 1e-3 in the held pass | strobe up to 24 ps earlier, settled fraction up to 0.012 lower | 27 to 36% less on the held pass | no |
 | (trial) ideal resistors in place of the rppd units; the extraction's 428 dummy resistors and 116 dummy transistors left out | not a design | 17% and 12% less on the held pass at typical | no: a layout or model change, not tried on the design |
+| offset search beside the held pass, started once the held pass has logged the array's output common mode; the model's decision pass beside its amplifier pass | every bench log of the spec benches the same as in the run of 2cb5445 (run of e66b8f9) | with only each other beside them (`signoff sim`, one corner each) `linearity` 243 s at typical and `model` 375 s at slow_cold; with the cores full in the clean-clone run no shorter (`linearity` 351 to 548 s, `model` 577 to 645 s), spec benches 3,248 s against 3,338 s, CPU time within 1% of the run of 6c21a53 | yes |
 
 ## Commands
 
