@@ -147,7 +147,10 @@ its amplifier pass, so a bench may hold two or three ngspice processes at once. 
 third of its time-out of 30 minutes at typical (645 s), and `convert` comes within 18 s of a third
 of its 75 at fast_hot. The runs of 6c21a53 (77 minutes, 502 CPU-minutes, spec benches 3,316 s) and 2cb5445
 (82 minutes with two other simulations beside it, spec benches 3,338 s), before the passes ran side
-by side, gave the same figures.
+by side, gave the same figures. A second clean-clone run, of bcf3e80 (documents after e66b8f9), took
+80 minutes (1:20:22) and 503 CPU-minutes (30,102 s user, 105 s system), with spec benches at 3,201 s
+and faults at 1,422 s, `model` at 533 to 569 s and `convert` at 1,089 to 1,368 s, and gave the same
+bench logs.
 
 The budget of the design review (finding 25: `linearity` 2.5 minutes a run, `convert` and `codes` 15,
 `model` 7 a corner, 45 minutes and 220 CPU-minutes in all) is not met, and stands in
