@@ -77,8 +77,9 @@ def early(run, name):
     pattern = re.compile(rf"(?m)^{name}\s*=\s*(\S+)[ \t]*\n")
     log = run.folder / f"{run.name}.log"
     while run.process.poll() is None:
-        if pattern.search(log.read_text(errors="replace")):
-            return logged(log.read_text(errors="replace"), name)
+        text = log.read_text(errors="replace")
+        if pattern.search(text):
+            return logged(text, name)
         time.sleep(EARLY_POLL)
     return logged(finish(run), name)
 
