@@ -115,7 +115,7 @@ array settled fraction at the strobe                   0.67     0.83     0.95   
 held-sample movement to the latest decision            0.054    0.054    0.122    LSB    extracted array
 T/H memory of a full-scale step                        0.010    0.089    0.171    LSB    extracted array
 bias loop gain at DC                                   -8.19    -8.03    -7.72    dB     schematic
-bias start-up time                                     0.10     0.17     0.23     us     schematic
+bias start-up time, with the converter's load          0.24     0.32     0.51     us     extracted array
 =====================================================  =======  =======  =======  =====  =====================
 
 The held-sample movement and the T/H memory are in LSB of the held input (about 21 mV); the T/H
@@ -541,11 +541,12 @@ Kickback into the held sample
 Bias
 ~~~~
 
-The bias is a beta multiplier in weak inversion. A 10/0.5 um NMOS diode sets ``nbias`` and a
-40/0.5 um PMOS diode (ng=4) sets ``pbias``. The second NMOS is four times wider and has a 1/26 um
-rppd resistor in its source. Each branch carries about 10.8 uA at typical. Consumers mirror it with
-their own W/L at L = 0.5 um, so the NMOS density is about 1.1 uA/um and the PMOS density about
-0.27 uA/um at typical.
+The bias is a beta multiplier in weak inversion. A 40/0.5 um NMOS diode (ng=4) sets ``nbias`` and a
+160/0.5 um PMOS diode (ng=16) sets ``pbias``. The second NMOS is four times wider and has an rppd
+resistor of four parallel 1/26 um units in its source. Each branch carries about 42 uA at typical.
+Consumers mirror it with their own W/L at L = 0.5 um, so the NMOS density is about 1.1 uA/um and the
+PMOS density about 0.27 uA/um at typical. The branch current is chosen for the load on ``pbias``,
+which carries the gates of every tail in the array (7,370 um2 in the extracted netlist).
 
 A start-up leg is always active. A long PMOS (0.15/10 um) holds the gate of a 1/0.5 um NMOS high,
 which pulls ``pbias`` down until ``nbias`` turns on a 4/0.5 um sense device. The zero-current state
@@ -556,7 +557,11 @@ cmim decoupling.
 The loop is opened at the gate of the mirror PMOS for the loop gain testbench, because the core is a
 subcircuit of its own with that gate as a port. Both the loop gain and the start-up testbenches first
 check that the DC operating point is the conducting one: the resistor of a conducting core carries
-n Ut ln 4, with n between 1 and 3, at the simulated temperature.
+n Ut ln 4, with n between 1 and 3, at the simulated temperature. The start-up testbench ramps the
+supply in 10 ns and in 10 us under the bias's own load, the clock, the T/H, the ladder and the
+extracted array connected to ``pbias`` and ``nbias`` as the macro connects them, with ``clk`` held
+low and both inputs at 0.75 V. It reads the reference current from the core's resistor, and prints
+beside it when the whole supply current, which the tails dominate, is within 2% of its DC value.
 
 Start-up without the start-up leg
    Without the leg the DC operating point still found the conducting state, but a 10 ns supply ramp
@@ -566,10 +571,19 @@ Start-up without the start-up leg
 
 Conducting state judged from the supply
    The first start-up and loop gain testbenches compared the reference current with a design value
-   chosen from the supply voltage. At ss, 70 C, 1.08 V the current is 9.8 uA, 1.29 times the value
-   guessed from its supply, so that check would have failed a working core. The check now uses the
+   chosen from the supply voltage. At ss, 70 C, 1.08 V the current of that core, a quarter of the
+   present one, was 9.8 uA, 1.29 times the value guessed from its supply, so that check would have failed a working core. The check now uses the
    resistor's drop in thermal voltages, which reads 1.65 to 2.14 at the three corners and the six
    crossings (``bias_loop`` on the schematic).
+
+Start-up under the array's load
+   With the core at a quarter of its present current (about 11 uA a branch at typical), the
+   reference settled 2.05 us after a 10 ns supply ramp at slow_cold, against 2 us (``signoff sim``
+   of ``startup`` on commit ee9a04e, extracted array). The start-up testbench had loaded the bias
+   with nothing, and gave 0.23 us. ``pbias`` carries the tails' gates,
+   and the loaded net set the loop's settling after the start-up leg had pulled it past its operating
+   point. Every device and the resistor of the core are now four times as wide at the same current
+   density, so every tail current stays as it was.
 
 Clock
 ~~~~~

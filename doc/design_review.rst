@@ -274,3 +274,22 @@ resistor network at the measured typical parameters.
        held pass left 78 minutes and 506 CPU-minutes (clean-clone run of e66b8f9), so the budget is
        not met and stands in the pending list (``ci_budget``)
      - the README's run times, attempts and CPU total of the clean-clone ``.ci/run`` of e66b8f9
+
+Found after the second stage
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 26
+     - Under the array's tails (7,370 um2 on ``pbias``) the reference settled 2.05 us after a 10 ns
+       ramp at slow_cold; the testbench had loaded nothing
+     - low
+     - core at four times its current, same densities
+     - ``startup`` with the converter's load, ``bias_startup``

@@ -65,7 +65,7 @@ list (`settled_fraction`), and SIGNOFF PASS for
 | cin, per side | <= 350 fF | extracted array | 258 | 234 | 281 | met |
 | power | <= 12 mW | extracted array | 6.74 | | | met |
 | bias_loop | <= -3 dB | schematic | -8.0 | -7.7 | -8.2 | met |
-| bias_startup | <= 2 us | schematic | 0.17 | 0.23 | 0.10 | met |
+| bias_startup (with the converter's load) | <= 2 us | extracted array | 0.32 | 0.24 | 0.51 | met |
 | sndr_model, 39.8 MHz | >= 28 dB | model | 30.83 | 30.80 | 31.25 | met |
 | model_inl | <= 0.15 LSB | model against extracted array | 0.056 | 0.036 | 0.087 | met |
 | erbw_model (stretch) | >= 100 MHz | model | 1387 | 1337 | 1868 | met |
