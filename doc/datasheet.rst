@@ -86,40 +86,187 @@ as schematic, from the schematic alone, or from the real-number model. Every fig
 clean-clone CI run of commit e66b8f9, the run of the README's results, whose bench logs are the same
 as those of the run of 6c21a53.
 
-=====================================================  =======  =======  =======  =====  =====================
-Characteristic                                         min      typ      max      unit   source
-=====================================================  =======  =======  =======  =====  =====================
-resolution                                                      5                 bit
-sample rate                                                     250               MS/s
-full-scale input, differential                                  0.8               Vpp
-peak DNL, worst of ten seeds                           0.40     0.41     0.48     LSB    extracted array
-peak INL, worst of ten seeds                           0.41     0.41     0.47     LSB    extracted array
-peak INL, no mismatch                                  0.043    0.045    0.080    LSB    extracted array
-INL of the outermost transitions, no mismatch          0.016    0.016    0.025    LSB    extracted array
-INL of the first stage's edge crossings, no mismatch   0.0015   0.0095   0.0251   LSB    extracted array
-SFDR, 23.44 MHz, 32-point record                       37.3     37.3     38.6     dBc    extracted array
-SNDR, 23.44 MHz, 32-point record                       32.2     34.5     34.5     dB     extracted array
-worst code error against the ideal code                0        0        1        LSB    extracted array
-SNDR, 39.8 MHz, 1024-point record, -0.5 dBFS           30.80    30.83    31.25    dB     model
-effective resolution bandwidth                         1337     1387     1868     MHz    model
-model against transistors, INL without mismatch        0.036    0.056    0.087    LSB    model
-differential input capacitance per side                234      258      281      fF     extracted array
-analog power, ladder included, converting              4.50     6.74     10.14    mW     extracted array
-T/H held gain                                          0.827    0.840    0.840    V/V    extracted array
-T/H held common mode                                   0.308    0.338    0.370    V      extracted array
-first-stage gain at mid-scale                          1.59     1.76     1.88            extracted array
-second-stage gain at mid-scale                         1.88     2.06     2.25            extracted array
-first-stage output common mode                         0.187    0.253    0.341    V      extracted array
-gain of both stages at the strobe                      2.05     3.01     4.01            extracted array
-array settled fraction at the strobe                   0.67     0.83     0.95            extracted array
-held-sample movement to the latest decision            0.054    0.054    0.122    LSB    extracted array
-T/H memory of a full-scale step                        0.010    0.089    0.171    LSB    extracted array
-bias loop gain at DC                                   -8.19    -8.03    -7.72    dB     schematic
-bias start-up time, with the converter's load          0.24     0.32     0.51     us     extracted array
-=====================================================  =======  =======  =======  =====  =====================
+.. list-table::
+   :header-rows: 1
+   :widths: 46 8 8 8 6 18
 
-The held-sample movement and the T/H memory are in LSB of the held input (about 21 mV); the T/H
-held gain and common mode are from ``linearity``'s held samples. One row misses its limit and stands
+   * - Characteristic
+     - min
+     - typ
+     - max
+     - unit
+     - source
+   * - resolution
+     -
+     - 5
+     -
+     - bit
+     -
+   * - sample rate
+     -
+     - 250
+     -
+     - MS/s
+     -
+   * - full-scale input, differential
+     -
+     - 0.8
+     -
+     - Vpp
+     -
+   * - peak DNL, static, worst of ten seeds
+     - 0.40
+     - 0.41
+     - 0.48
+     - LSB
+     - extracted array
+   * - peak INL, static, worst of ten seeds
+     - 0.41
+     - 0.41
+     - 0.47
+     - LSB
+     - extracted array
+   * - peak INL, static, no mismatch
+     - 0.043
+     - 0.045
+     - 0.080
+     - LSB
+     - extracted array
+   * - INL of the outermost transitions, static, no mismatch
+     - 0.016
+     - 0.016
+     - 0.025
+     - LSB
+     - extracted array
+   * - INL of the first stage's edge crossings, static, no mismatch
+     - 0.0015
+     - 0.0095
+     - 0.0251
+     - LSB
+     - extracted array
+   * - SFDR, 23.44 MHz, 32-point record, -0.5 dBFS, 0.3 rad past the rising zero crossing at
+       the first sampling instant of the record
+     - 37.3
+     - 37.3
+     - 38.6
+     - dBc
+     - extracted array
+   * - SNDR, 23.44 MHz, 32-point record, -0.5 dBFS, 0.3 rad past the rising zero crossing at
+       the first sampling instant of the record
+     - 32.2
+     - 34.5
+     - 34.5
+     - dB
+     - extracted array
+   * - worst code error against the ideal code
+     - 0
+     - 0
+     - 1
+     - LSB
+     - extracted array
+   * - SNDR, 39.8 MHz, 1024-point record, -0.5 dBFS
+     - 30.80
+     - 30.83
+     - 31.25
+     - dB
+     - model
+   * - effective resolution bandwidth
+     - 1337
+     - 1387
+     - 1868
+     - MHz
+     - model
+   * - model against transistors, INL without mismatch
+     - 0.036
+     - 0.056
+     - 0.087
+     - LSB
+     - model
+   * - differential input capacitance per side
+     - 234
+     - 258
+     - 281
+     - fF
+     - extracted array
+   * - analog power, ladder included, converting
+     - 4.50
+     - 6.74
+     - 10.14
+     - mW
+     - extracted array
+   * - T/H held gain
+     - 0.827
+     - 0.840
+     - 0.840
+     - V/V
+     - extracted array
+   * - T/H held common mode
+     - 0.308
+     - 0.338
+     - 0.370
+     - V
+     - extracted array
+   * - first-stage gain at mid-scale
+     - 1.59
+     - 1.76
+     - 1.88
+     -
+     - extracted array
+   * - second-stage gain at mid-scale
+     - 1.88
+     - 2.06
+     - 2.25
+     -
+     - extracted array
+   * - first-stage output common mode
+     - 0.187
+     - 0.253
+     - 0.341
+     - V
+     - extracted array
+   * - gain of both stages at the strobe
+     - 2.05
+     - 3.01
+     - 4.01
+     -
+     - extracted array
+   * - array settled fraction at the strobe
+     - 0.67
+     - 0.83
+     - 0.95
+     -
+     - extracted array
+   * - held-sample movement to the latest decision
+     - 0.054
+     - 0.054
+     - 0.122
+     - LSB
+     - extracted array
+   * - T/H memory of a full-scale step
+     - 0.010
+     - 0.089
+     - 0.171
+     - LSB
+     - extracted array
+   * - bias loop gain at DC
+     - -8.19
+     - -8.03
+     - -7.72
+     - dB
+     - schematic
+   * - bias start-up time, with the converter's load
+     - 0.24
+     - 0.32
+     - 0.51
+     - us
+     - extracted array
+
+The linearity rows are static, from DC sweeps of the array plus each comparator's offset, and at
+250 MS/s the outermost transitions lie further inward, most at slow_cold, where the array is least
+settled at the strobe. On the 32-point record the SFDR and the SNDR both move by several dB with the
+phase of the sine at the sampling instants, as an ideal quantizer's do. The held-sample movement and
+the T/H memory are in LSB of the held input (about 21 mV); the T/H held gain and common mode are from
+``linearity``'s held samples. One row misses its limit and stands
 in the pending list with its attempts: the settled fraction (0.85) at typical and slow_cold. The
 design notes below give its cause and attempts.
 
@@ -654,7 +801,8 @@ from it by more than 2%.
 step, -fs/2 repeated, +fs/2 after a step, +fs/4, -fs/4 and 0, reads each held level 50 ps before its
 strobe, fits the held gain and offset over all seven, takes the sampling delay from a 0.1 V/ns ramp
 through zero, and fails where the fitted offset exceeds 2 mV, since the run has no mismatch. The
-second sets the ladder from that fit and converts the 23.4375 MHz sine. The thermometer outputs are
+second sets the ladder from that fit and converts the 23.4375 MHz sine at -0.5 dBFS, 0.3 rad past the
+rising zero crossing at the first sampling instant of the record. The thermometer outputs are
 read against vdd/2 at every rising edge of ``clk_enc`` and replayed through the encoder RTL in Icarus
 (``benches/encoder_replay.sv``). ``codes`` runs the same first pass and then, after three settling
 cycles, the staircase through all 32 code centres, at typical.

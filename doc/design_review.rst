@@ -293,3 +293,9 @@ Found after the second stage
      - low
      - core at four times its current, same densities
      - ``startup`` with the converter's load, ``bias_startup``
+   * - 27
+     - SFDR and SNDR rows without amplitude and phase; static linearity rows read as the converter's
+       at speed
+     - low
+     - conditions stated, rows marked static
+     - datasheet and README only

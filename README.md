@@ -56,10 +56,10 @@ list (`settled_fraction`), and SIGNOFF PASS for
 
 | Row | Limit | View | typical | slow_cold | fast_hot | State |
 |---|---|---|---|---|---|---|
-| dnl_peak (10 seeds) | <= 0.7 LSB | extracted array | 0.41 | 0.40 | 0.48 | met |
-| inl_peak (10 seeds) | <= 0.6 LSB | extracted array | 0.41 | 0.46 | 0.47 | met |
-| inl_edge (no mismatch) | <= 0.3 LSB | extracted array | 0.016 | 0.024 | 0.025 | met |
-| sfdr, 23.44 MHz | >= 30 dBc | extracted array | 37.3 | 38.6 | 37.3 | met |
+| dnl_peak (static, 10 seeds) | <= 0.7 LSB | extracted array | 0.41 | 0.40 | 0.48 | met |
+| inl_peak (static, 10 seeds) | <= 0.6 LSB | extracted array | 0.41 | 0.46 | 0.47 | met |
+| inl_edge (static, no mismatch) | <= 0.3 LSB | extracted array | 0.016 | 0.024 | 0.025 | met |
+| sfdr, 23.44 MHz, 32-point record, -0.5 dBFS, 0.3 rad past the rising zero crossing at the first sampling instant of the record | >= 30 dBc | extracted array | 37.3 | 38.6 | 37.3 | met |
 | function_typical | <= 1 LSB | extracted array | 0 | | | met |
 | function | <= 1 LSB | extracted array | 0 | 1 | 1 | met |
 | cin, per side | <= 350 fF | extracted array | 258 | 234 | 281 | met |
@@ -80,7 +80,7 @@ list (`settled_fraction`), and SIGNOFF PASS for
 | decision_margin (project) | >= 0.2 ns | extracted array | 0.73 | 0.23 | 0.96 | met |
 | decision_errors (project) | 0 | extracted array | 0 | 0 | 0 | met |
 | held_movement (project) | <= 0.25 LSB | extracted array | 0.054 | 0.095 | 0.122 | met |
-| first_stage_edge (project, no mismatch) | <= 0.3 LSB | extracted array | 0.0095 | 0.0251 | 0.0015 | met |
+| first_stage_edge (project, static, no mismatch) | <= 0.3 LSB | extracted array | 0.0095 | 0.0251 | 0.0015 | met |
 | model_inl_edge (project) | <= 0.3 LSB | model | 0.057 | 0.057 | 0.066 | met |
 
 The flow rows are judged once, at typical, because the flow times its own slow and fast Liberty
@@ -116,11 +116,17 @@ The converter's own figures, from the same run (`linearity` without mismatch unl
 | transition error, sigma over ten seeds (LSB) | 0.14 | 0.14 | 0.16 |
 | model INL peak, model / transistors (LSB), `model` | 0.071 / 0.045 | 0.074 / 0.080 | 0.087 / 0.043 |
 | SFDR of an ideal quantizer on the same samples (dBc), `convert` | 37.3 | 39.7 | 37.3 |
-| SNDR, 32-point record (dB), wrong codes in the record | 34.5, 0 | 33.7, 2 | 32.2, 4 |
+| SNDR, 32-point record, -0.5 dBFS, 0.3 rad past the rising zero crossing at the first sampling instant of the record (dB), wrong codes in the record | 34.5, 0 | 33.7, 2 | 32.2, 4 |
 | T/H sampling delay after the clock edge (ps), `convert` | 312 | 501 | 224 |
 | latest comparator latch after the clock edge (ns), `convert` | 2.25 | 3.07 | 1.75 |
 | strobe delay, 1 mV decision after it (ns), `comparator` | 1.52, 0.56 | 1.98, 0.97 | 1.27, 0.40 |
 | power, converting (mW), `convert` | 6.74 | 4.50 | 10.14 |
+
+On the 32-point record the SFDR and the SNDR both move by several dB with the phase of the sine at
+the sampling instants, as an ideal quantizer's do: its SFDR on the same samples is in the table
+above. The linearity rows are static, from DC sweeps of the array plus each comparator's offset, and
+at 250 MS/s the outermost transitions lie further inward, most at slow_cold, where the array is least
+settled at the strobe.
 
 The drawn array covers 55,998 um2 (331.4 by 169.0 um), against 35,297 um2 for the one-stage array,
 and carries 4,645 fF of extracted wiring capacitance in all (summed from the extracted netlist of
