@@ -196,6 +196,8 @@ let vtop = cm_track + 0.17
 let vbot = cm_track - 0.17
 alter vrt dc = vtop
 alter vrb dc = vbot
+set track_top = "$&vtop"
+set track_bottom = "$&vbot"
 let cm_out_v = (v(op16) + v(on16))/2
 echo "cm_out_v = $&cm_out_v"
 
@@ -233,6 +235,12 @@ set vtop = "$&vtop"
 set vbot = "$&vbot"
 
 * outputs around mid-scale with the ladder of the transient, for the settled fraction
+* the sweeps start from the parsed circuit, not from the latched state at the end of the transient:
+* from there the first solution of a fast_hot seed needed a transient operating point; reset drops
+* every alter, so the transient's ladder is set again
+reset
+alter vrt dc = $track_top
+alter vrb dc = $track_bottom
 alter vcmf dc = $cm_held
 alter rthp = 1e12
 alter rthn = 1e12

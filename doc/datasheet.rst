@@ -882,7 +882,11 @@ Operating point of the first DC sweep
    At slow_cold one mismatch draw failed the operating point of the first DC sweep of ``linearity``
    after the ladder and the forced inputs had been altered. A ``.nodeset`` of 0.33 V on ``nbias`` and
    0.65 V on ``pbias``, the slow_cold operating point, lets it converge; the bias start check of every
-   run still compares the reference with its own DC value.
+   run still compares the reference with its own DC value. Later a fast_hot draw (the clean-clone run
+   of b2bf7e0) fell back to a transient operating point in the same sweep, which had started from the
+   latched state at the end of the transient. The sweeps now start from the parsed circuit
+   (``reset``), with the transient's ladder set again, and that draw converges with the same sweeps
+   within 11 uV.
 
 Run time with the model and the flow
    With the model (two processes a corner) and the flow added, the clean-clone run of b89bea8 took
